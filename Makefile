@@ -1,0 +1,51 @@
+PYTHON_SYSTEM ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/cimeta.toml
+STAGE = @date +%s > build/.stage_start
+ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage_start) )) s"
+
+.PHONY: all layouts check test extract signoff publish clean
+
+all: layouts
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build:
+	mkdir -p build
+
+layouts: $(VENV)/installed | build
+	$(STAGE)
+	$(PYTHON) -m cimeta.build
+	$(call ELAPSED,layouts)
+
+test: $(VENV)/installed | build
+	$(STAGE)
+	$(PYTHON) -m pytest -q
+	$(call ELAPSED,pytest)
+
+extract: layouts
+	$(STAGE)
+	signoff extract $(CONFIG)
+	$(call ELAPSED,extraction)
+
+# The pending list is printed whatever the verdict, and the verdict decides the exit status.
+signoff: extract
+	$(STAGE)
+	signoff run $(CONFIG); status=$$?; \
+	echo "stage signoff run: $$(( $$(date +%s) - $$(cat build/.stage_start) )) s"; \
+	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+# Committed views take the built ones. CI never publishes.
+publish: layouts
+	cp build/lef/cimeta.lef lef/cimeta.lef
+
+clean:
+	rm -rf build

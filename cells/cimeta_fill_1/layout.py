@@ -1,0 +1,5 @@
+from cimeta.layout.fill import fill
+
+
+def layout():
+    return fill("cimeta_fill_1", 1)

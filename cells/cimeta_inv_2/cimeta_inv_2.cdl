@@ -1,0 +1,7 @@
+.SUBCKT cimeta_inv_2 A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ENDS cimeta_inv_2

@@ -1,0 +1,3 @@
+.SUBCKT cimeta_tap_1 VPWR VGND VPB VNB
+*.PININFO VPWR:P VGND:G VPB:P VNB:G
+.ENDS cimeta_tap_1

@@ -1,0 +1,5 @@
+from cimeta.layout.fill import tap
+
+
+def layout():
+    return tap("cimeta_tap_1")

@@ -1,0 +1,1 @@
+"""Cimeta, a transmission-gate standard-cell library for SKY130 on 3.33 um rows."""
