@@ -1,0 +1,69 @@
+# Row template
+
+Every Cimeta cell sits on one 3.33 um row. The numbers below are fixed in `cimeta/template.py`, which every generator, the finishing step and the LEF writer import. They change only together with a redraw of every cell.
+
+## Row and tracks
+
+| item | value |
+|---|---|
+| row height | 3.33 um, nine met1 tracks |
+| site | `cimeta_site`, 0.48 um by 3.33 um, SYMMETRY Y, CLASS CORE |
+| met1 tracks | pitch 0.37 um, offset 0.185 um, in x and in y |
+| li1 tracks | x pitch 0.48 um offset 0.24 um, y pitch 0.37 um offset 0.185 um |
+| cell width | a whole number of sites |
+
+The tracks are those of ORFS's sky130hs platform, so its technology LEF serves the routed block at run time and we add only our own SITE.
+
+## Rails and pins
+
+| item | value |
+|---|---|
+| VGND | met1, 0.48 um wide, centred on the bottom edge |
+| VPWR | met1, 0.48 um wide, centred on the top edge |
+| rail li1 | 0.34 um wide under each met1 rail, joined by one mcon a site at x = 0.24 um + k 0.48 um |
+| signal pins | li1 (67/20), labelled on 67/5 and drawn on 67/16, over an li1 track |
+| supply pins | met1 (68/20), labelled on 68/5 and drawn on 68/16 |
+| body pins | VPB labelled on the N-well (64/5), VNB on the substrate (64/59), with no LEF shape |
+
+## Wells and implants
+
+Each band runs the full cell width. The N-well also overhangs the left and right edges by 0.19 um, so that a lone one-site cell meets nwell.1 (0.84 um), and overhangs the top edge by 0.19 um, so that rows flipped about VPWR merge their wells.
+
+| layer | bottom | top | rule that sets it |
+|---|---|---|---|
+| nwell (64/20) | 1.70 | 3.52 | nwell.1; difftap.8 and difftap.9 set the device limits below |
+| nsdm (93/44) | -0.19 | 1.70 | nsdm.2 across a shared rail |
+| psdm (94/20) | 1.70 | 3.52 | psdm.2 across a shared rail |
+| lvtn (125/44) | 0.19 | 1.70 | lvtn.1a and lvtn.2 against a tap's gap in a flipped row |
+
+The lvtn band starts 0.19 um above the bottom edge. Tap cells carry no lvtn, and a band that reached the edge would meet a flipped row's band at the corner of a tap.
+
+Every NMOS is `sky130_fd_pr__nfet_01v8_lvt` and every PMOS `sky130_fd_pr__pfet_01v8`, with L = 0.15 um. The lvt model has no bin under W = 0.42 um, which sets the smallest NMOS.
+
+## Device area and edges
+
+| item | value | rule |
+|---|---|---|
+| NMOS diffusion | 0.35 um up to 1.36 um | difftap.9 (0.34 um to the N-well) |
+| PMOS diffusion | 1.88 um up to 2.98 um | difftap.8 (0.18 um N-well enclosure) |
+| diffusion and tap to a side | 0.135 um or more | difftap.3 |
+| poly to a side | 0.105 um or more | poly.2 |
+| li1 and licon to a side | 0.085 um or more | li.3, licon.2 |
+| npc to a side | 0.135 um or more | npc.2 |
+
+An inner wire never touches a side, because a mirrored neighbour would short to it.
+
+## Taps
+
+No logic cell holds a tap. `cimeta_tap_1` ties the N-well to VPWR and the substrate to VGND, and the placer sets taps along each row (signoff's tap distance is 15 um). Every cell meets the bottom edge with nsdm and the top edge with psdm, so the tap keeps its psdm (0.19 um to 1.32 um) and its nsdm (2.08 um to 3.14 um) inside strips of the other implant along its rails. Each keeps 0.38 um from the neighbours' bands.
+
+## How each cell is drawn
+
+Every layout comes from a committed source, and `cimeta/layout/finish.py` (klayout.db) then adds the wells, implants, lvtn, npc, rails, rail labels and pin shapes from this template.
+
+| cell | route | source |
+|---|---|---|
+| cimeta_inv_2 | gdstk | cells/cimeta_inv_2/layout.py |
+| cimeta_inv_4 | gdstk | cells/cimeta_inv_4/layout.py |
+| cimeta_tap_1 | gdstk | cells/cimeta_tap_1/layout.py |
+| cimeta_fill_1, _2, _4 | gdstk | cells/cimeta_fill_N/layout.py |
