@@ -62,6 +62,9 @@ EDGE_POLY = 105     # poly.2, 210
 EDGE_LI1 = 85       # li.3, 170
 EDGE_LICON = 85     # licon.2, 170
 EDGE_MET1 = 70      # met1.2, 140
+EDGE_NPC = 135      # npc.2, 270
+NPC_ENCLOSURE = 100             # licon.15, npc around a poly licon
+EDGE_POLY_LICON = EDGE_NPC + NPC_ENCLOSURE
 
 # TAP CELL
 # Every cell meets the bottom edge with nsdm and the top edge with psdm, so the

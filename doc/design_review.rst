@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Rebuilding the flop under the latch fault makes lclayout place a changed 24-device netlist, about 21 minutes inside the fault check.
      - high
      - No netlist is placed inside a build. A fault patch carries the placement for its changed netlist, and a placement that does not match stops the build with an error naming both.
-     - Not built yet: signoff's faults check on two cores. The inverters are drawn with gdstk today, so no build places a netlist.
+     - ``tests/test_lcl.py``: a missing or mismatched placement stops the rebuild with an error naming both files. The fault check on two cores is not built yet.
    * - R5
      - Cold 11-step bisections and full-length transients count 4,254 s of ngspice for two corners, and CI reaches about 72 minutes.
      - high

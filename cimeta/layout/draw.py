@@ -12,10 +12,6 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
 
 
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
-
-
 def contact_rows(bottom, top):
     """Bottoms of the licons that fit, centred, between bottom and top."""
     count = (top - bottom - LICON) // (LICON + LICON_SPACE) + 1

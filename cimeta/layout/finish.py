@@ -9,7 +9,6 @@ from cimeta import template as t
 
 KINDS = ("logic", "tap", "fill")
 REDRAWN = [t.NWELL, t.NSDM, t.PSDM, t.LVTN, t.NPC, (64, 44), (122, 16), t.NWELL_LABEL, t.PWELL_LABEL]
-NPC_GROWTH = 100    # licon.15, npc enclosure of a poly licon
 NPC_SPACE = 270     # npc.2
 
 
@@ -48,7 +47,14 @@ def _npc(layout, cell):
     on_poly = licon.interacting(poly).not_interacting(diff)
     # Grown pieces closer than npc.2 are merged, as the rule asks.
     half = NPC_SPACE // 2
-    return on_poly.sized(NPC_GROWTH).sized(half).merged().sized(-half)
+    return on_poly.sized(t.NPC_ENCLOSURE).sized(half).merged().sized(-half)
+
+
+def _check_sides(region, width, keep, name, what):
+    inner = db.Region(db.Box(keep, -t.HEIGHT, width - keep, 2 * t.HEIGHT))
+    if not (outside := region - inner).is_empty():
+        raise ValueError(f"{name}: {what} at {outside.bbox()} lies within {keep} nm of a side, "
+                         "where it would meet a neighbour's")
 
 
 def _rails(layout, cell, width):
@@ -89,6 +95,7 @@ def finish(raw, name, kind, out):
     width = _width(layout, cell, name)
 
     npc = _npc(layout, cell)
+    _check_sides(npc, width, t.EDGE_NPC, name, "npc")
     for pair in REDRAWN:
         cell.shapes(_layer(layout, pair)).clear()
     for pair, boxes in _bands(width, kind).items():

@@ -59,11 +59,23 @@ No logic cell holds a tap. `cimeta_tap_1` ties the N-well to VPWR and the substr
 
 ## How each cell is drawn
 
-Every layout comes from a committed source, and `cimeta/layout/finish.py` (klayout.db) then adds the wells, implants, lvtn, npc, rails, rail labels and pin shapes from this template.
+Every layout comes from a committed source, and `cimeta/layout/finish.py` (klayout.db) then adds the wells, implants, lvtn, npc, rails, rail labels and pin shapes from this template. It refuses a layout whose npc would come within 0.135 um of a side, so every poly licon keeps 0.235 um from the sides (npc.2 with licon.15).
 
 | cell | route | source |
 |---|---|---|
-| cimeta_inv_2 | gdstk | cells/cimeta_inv_2/layout.py |
-| cimeta_inv_4 | gdstk | cells/cimeta_inv_4/layout.py |
+| cimeta_inv_2 | lclayout | cells/cimeta_inv_2/placement.json |
+| cimeta_inv_4 | lclayout | cells/cimeta_inv_4/placement.json |
 | cimeta_tap_1 | gdstk | cells/cimeta_tap_1/layout.py |
 | cimeta_fill_1, _2, _4 | gdstk | cells/cimeta_fill_N/layout.py |
+
+The tap and fill cells hold no transistors and are always drawn with gdstk.
+
+## lclayout
+
+LibreCell's lclayout 0.0.18 places and routes the inverters with our technology file `cimeta/tech/sky130.py`, whose first routing layer is li1 (contacts licon) and second met1 (via mcon). A build never places a netlist afresh. It loads the committed `placement.json` and stops with an error naming the placement and the schematic when they do not fit. `cimeta/layout/lcl.py` runs lclayout through its own classes with these changes:
+
+- The well-tap steps are skipped, because the template keeps taps in `cimeta_tap_1`.
+- The channel type is taken from the model name. lclayout takes every model whose name does not start with "n" for a PMOS.
+- Our own transistor outline keeps the diffusion 0.135 um from the sides (difftap.3). lclayout's own outline is 0.73 um wide and would leave 0.115 um.
+- li1 over each diffusion contact is extended by 0.08 um above and below (li.5), and notches are filled one polygon at a time, because lclayout's notch filler fails on KLayout 0.30.
+- Routing is made reproducible. lclayout's router splits its graph through a set that holds `None`, whose hash is a memory address in Python 3.11, and takes terminals in KLayout's shape order, so two runs could route differently. Our wrapper renumbers the split graph in sorted order and sorts terminals, transistors and pins, so every rebuild gives the same shapes.
