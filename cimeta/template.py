@@ -51,10 +51,10 @@ PSDM_Y = (NWELL_Y, HEIGHT + TAP_EDGE_STRIP)
 LVTN_Y = (TAP_EDGE_STRIP, NWELL_Y)
 
 # DEVICE AREA, from the rules that the wells set
-NDIFF_BOTTOM = 350
+NDIFF_BOTTOM = 290
 NDIFF_TOP_MAX = NWELL_Y - 340     # difftap.9, n+ diff to N-well
 PDIFF_BOTTOM_MIN = NWELL_Y + 180  # difftap.8, N-well enclosure of p+ diff
-PDIFF_TOP = HEIGHT - 350
+PDIFF_TOP = HEIGHT - 290
 
 # DISTANCES KEPT FROM THE LEFT AND RIGHT EDGES (half the spacing rule)
 EDGE_DIFF = 135     # difftap.3, 270

@@ -4,30 +4,19 @@ Lengths are in nanometres (one database unit). lclayout's layer names map to
 SKY130 as follows: ndiffusion/pdiffusion -> diff, poly -> poly, the three
 contacts -> licon, metal1 -> li1, via1 -> mcon, metal2 -> met1. The finishing
 step draws wells, implants, npc, met1 rails and labels, so these layers are
-not written here. Values marked "template" come from cimeta/template.py.
+not written here.
 """
 
 from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
-from cimeta.template import EDGE_POLY_LICON
+from cimeta.template import (BOUNDARY as PR_BOUNDARY, DIFF, EDGE_POLY_LICON, HEIGHT, LI1, LI1_LABEL, LI1_PIN,
+                             LI1_RAIL_WIDTH, LI1_Y, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, NDIFF_BOTTOM, POLY,
+                             MIN_NMOS_WIDTH, SITE_WIDTH)
 
 # UNITS
 db_unit = 1e-9                          # 1 nm
 transistor_channel_width_sizing = 1     # draw W as in the schematic
-
-# OUTPUT LAYERS (GDS number, datatype)
-DIFF = (65, 20)
-POLY = (66, 20)
-LICON = (66, 44)
-LI1 = (67, 20)
-LI1_LABEL = (67, 5)
-LI1_PIN = (67, 16)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-PR_BOUNDARY = (235, 4)
 
 # Wells, implants and lclayout's tap markers are left out on purpose.
 output_map = {
@@ -50,9 +39,9 @@ output_map = {
 output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 
 # ROW TEMPLATE
-unit_cell_width = 480                   # template SITE_WIDTH, also the gate pitch
-unit_cell_height = 3330                 # template HEIGHT
-transistor_offset_y = 290               # template NDIFF_BOTTOM and PDIFF_TOP
+unit_cell_width = SITE_WIDTH            # also the gate pitch
+unit_cell_height = HEIGHT
+transistor_offset_y = NDIFF_BOTTOM      # and HEIGHT - PDIFF_TOP
 
 # Routing grid. In x the grid holds the gate columns (480 k); the transistors add
 # the contact columns at gate +- 220 (licon.11, licon.5a), whose li1 covers the li1
@@ -60,14 +49,13 @@ transistor_offset_y = 290               # template NDIFF_BOTTOM and PDIFF_TOP
 # diffusion end or to a rail: the transistors add their own contact rows.
 routing_grid_pitch_x = 480
 grid_offset_x = 480
-routing_grid_pitch_y = 370              # template LI1_Y
-grid_offset_y = 185                     # template LI1_Y
+routing_grid_pitch_y, grid_offset_y = LI1_Y
 grid_ys = [0, 555, 1295, 1665, 2775, 3330]
 contact_row_from_rail = 555             # li.3: rail 170 + 170 + li1 pad 165 (li.5), on a track
 
 # Supply rails drawn by lclayout (li1 only; met1 rails come from the finisher).
 power_layer = [l_metal1]
-power_rail_width = 340                  # template LI1_RAIL_WIDTH
+power_rail_width = LI1_RAIL_WIDTH
 pin_layer = l_metal1
 
 # Layers that may be merged without changing the circuit.
@@ -76,7 +64,7 @@ connectable_layers = {l_nwell}
 # TRANSISTORS
 gate_length = 150                       # device L, poly.1a
 gate_extension = 135                    # poly.8 is 130; 5 more clears lclayout's derived diff-pad-to-poly conflict
-minimum_gate_width_nfet = 420           # template MIN_NMOS_WIDTH
+minimum_gate_width_nfet = MIN_NMOS_WIDTH
 minimum_gate_width_pfet = 420           # pfet_01v8 smallest model bin
 
 # Our own transistor drawing (cimeta/layout/lcl.py) reads these.

@@ -44,8 +44,8 @@ Every NMOS is `sky130_fd_pr__nfet_01v8_lvt` and every PMOS `sky130_fd_pr__pfet_0
 
 | item | value | rule |
 |---|---|---|
-| NMOS diffusion | 0.35 um up to 1.36 um | difftap.9 (0.34 um to the N-well) |
-| PMOS diffusion | 1.88 um up to 2.98 um | difftap.8 (0.18 um N-well enclosure) |
+| NMOS diffusion | 0.29 um up to 1.36 um | difftap.9 (0.34 um to the N-well) |
+| PMOS diffusion | 1.88 um up to 3.04 um | difftap.8 (0.18 um N-well enclosure) |
 | diffusion and tap to a side | 0.135 um or more | difftap.3 |
 | poly to a side | 0.105 um or more | poly.2 |
 | li1 and licon to a side | 0.085 um or more | li.3, licon.2 |
