@@ -5,9 +5,9 @@ CONFIG := signoff/cimeta.toml
 STAGE = @date +%s > build/.stage_start
 ELAPSED = @echo "stage $(1): $$(( $$(date +%s) - $$(cat build/.stage_start) )) s"
 
-.PHONY: all layouts check test extract signoff publish clean
+.PHONY: all layouts check test extract characterize signoff publish clean
 
-all: layouts
+all: characterize
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -33,10 +33,15 @@ extract: layouts
 	signoff extract $(CONFIG)
 	$(call ELAPSED,extraction)
 
-# The pending list is printed whatever the verdict, and the verdict decides the exit status.
-signoff: extract
+characterize: extract
 	$(STAGE)
-	signoff run $(CONFIG); status=$$?; \
+	$(PYTHON) -m cimeta.characterize.run
+	$(call ELAPSED,characterisation)
+
+# The pending list is printed whatever the verdict, and the verdict decides the exit status.
+signoff: characterize
+	$(STAGE)
+	@signoff run $(CONFIG); status=$$?; \
 	echo "stage signoff run: $$(( $$(date +%s) - $$(cat build/.stage_start) )) s"; \
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
@@ -44,8 +49,10 @@ signoff: extract
 check: test signoff
 
 # Committed views take the built ones. CI never publishes.
-publish: layouts
+publish: characterize
 	cp build/lef/cimeta.lef lef/cimeta.lef
+	cp build/lib/cimeta_*.lib lib/
+	cp build/verilog/cimeta.v verilog/cimeta.v
 
 clean:
 	rm -rf build

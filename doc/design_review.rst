@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Cold 11-step bisections and full-length transients count 4,254 s of ngspice for two corners, and CI reaches about 72 minutes.
      - high
      - Warm-started bisections, transients that stop after their last crossing, one session per arc, each flop swept once per corner, and stage times printed on every CI run.
-     - ``make check`` prints each stage's elapsed time. The characterisation is not built yet.
+     - ``make check`` prints each stage's elapsed time. Each arc is one ngspice session over its 49 points, and each transient stops after its last crossing. The inverters, tap and fill took 12 sessions, 122 s of ngspice and 64 s of wall time on 2 workers (``python -m cimeta.characterize.run --workers 2``, 2026-12-19). The sequential cells are not built yet.
    * - R6
      - Both inverters drive outputs with equal loads, repair_design gives them one size, and the routed check finds no instance of the other.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Through an open mux gate the data input charges X, so subtracting the load's CV^2 records about -15 fJ where signoff sees +1 fJ.
      - medium
      - The load's CV^2 is subtracted only where the supplies charge it.
-     - Not built yet: signoff's arcs check on the mux at both corners.
+     - The rule is in ``cimeta/characterize/run.py`` and ``tests/test_characterize.py`` checks it with and without the supplies charging the load. signoff's arcs check passes the inverters' energy at both corners. The mux is not built yet.
    * - R10
      - Latch, flop and synchroniser with their fault, benches and characterisation need about an hour per iteration, so one issue per two cells does not fit.
      - medium

@@ -1,0 +1,90 @@
+"""What the characteriser knows of each cell: ports from the schematic, function, drive and table indices."""
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# INDICES
+# Input transition (20% to 80%, ns) and load (pF) a unit of drive; loads scale with the drive.
+SLEWS = [0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0]
+LOADS_PER_DRIVE = [0.00025, 0.001, 0.0025, 0.0055, 0.0115, 0.0235, 0.0475]
+
+FUNCTIONS = {
+    "cimeta_inv_2": {"Y": "!A"},
+    "cimeta_inv_4": {"Y": "!A"},
+}
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict = field(default_factory=dict)
+
+    @property
+    def drive(self):
+        match = re.search(r"_(\d+)$", self.name)
+        if not match:
+            raise ValueError(f"{self.name}: no drive strength in the name")
+        return int(match.group(1))
+
+    @property
+    def loads(self):
+        return [round(load * self.drive, 6) for load in LOADS_PER_DRIVE]
+
+    def value(self, output, state):
+        """The output's level for a dict of input levels, from its Liberty function."""
+        expression = self.functions[output]
+        for name in sorted(self.inputs, key=len, reverse=True):
+            expression = re.sub(rf"\b{name}\b", str(int(bool(state[name]))), expression)
+        expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+        if re.search(r"[A-Za-z_]\w*", expression.replace("not", "").replace("and", "").replace("or", "")):
+            raise ValueError(f"{self.name}: cannot evaluate {self.functions[output]!r}")
+        return int(bool(eval(expression)))  # only digits and operators are left
+
+    def states(self):
+        return [dict(zip(self.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+
+    def arcs(self, output):
+        """(input, input edge, side state) for every input edge that moves the output."""
+        found = []
+        for pin in self.inputs:
+            others = [name for name in self.inputs if name != pin]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low, high = self.value(output, {**side, pin: 0}), self.value(output, {**side, pin: 1})
+                if low != high:
+                    for edge in ("rise", "fall"):
+                        found.append((pin, edge, side))
+        return found
+
+    def sense(self, output, pin):
+        senses = set()
+        for pin_, edge, side in self.arcs(output):
+            if pin_ == pin and edge == "rise":
+                senses.add("positive_unate" if self.value(output, {**side, pin: 1}) else "negative_unate")
+        return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def schematic(name, root=ROOT):
+    path = root / "cells" / name / f"{name}.cdl"
+    if not path.is_file():
+        raise FileNotFoundError(f"{name}: no schematic at {path}")
+    text = path.read_text()
+    subckt = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not subckt:
+        raise ValueError(f"{path}: no .SUBCKT {name}")
+    ports = subckt.group(1).split()
+    kinds = dict(re.findall(r"(\w+):([IOBPG])", (re.search(r"^\*\.PININFO(.*)$", text, re.M) or [""])[0]))
+    missing = [port for port in ports if port not in kinds and port not in SUPPLIES]
+    if missing:
+        raise ValueError(f"{path}: no PININFO kind for {', '.join(missing)}")
+    inputs = [port for port in ports if kinds.get(port) == "I"]
+    outputs = [port for port in ports if kinds.get(port) == "O"]
+    return Cell(name, ports, inputs, outputs, FUNCTIONS.get(name, {}))
