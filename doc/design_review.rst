@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each row is one fault that they showed with a failing case, the fix taken into the plan, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Rows R1 to R10 come from the review of the plan before design work, by reviewers who had no part in it. Row S1 comes from a second reading of the plan and the specification, and was tried in a short simulation here. Each row is one fault with its failing case, the fix taken into the plan, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - One issue per cell, fault or bench, with ``signoff run --only`` while working.
      - The order of work, and each issue's recorded run times.
    * - S1
-     - An inverter drives A0 of the mux with S = 0 and 20 fF on X. Liberty gives A0 only its capacitance with X open, so static timing leaves out about 42 ps of charging X through the driver, and re-simulating the arc from an ideal ramp agrees with Liberty.
+     - An inverter drives A0 of the mux with S = 0 and 20 fF on X. Liberty gives A0 only its capacitance with X open, so static timing leaves out the charge that the driver pushes into X through the conducting gate, while the A0 to X arc, characterised from an ideal ramp, agrees with its own re-simulation. The bench ``passed_load`` (cimeta_inv_2 driving one conducting transmission gate of a 0.42 um nfet_01v8_lvt and a 0.84 um pfet_01v8) shows the case: the driver's delay grows from 30.7 ps to 45.9 ps at tt and from 37.2 ps to 47.6 ps at ss (``signoff sim signoff/cimeta.toml passed_load``, 2026-12-19).
      - high
-     - Rule for the mux: the capacitance of A0 and A1 must include the load that X can present (its max_capacitance) or the nets must carry it before timing, and one inverter-to-mux path must be compared with ngspice.
-     - Not built yet: the mux, its Liberty and that path; the case stands on ``signoff/pending``.
+     - Rule for the mux: the capacitance that Liberty gives A0 and A1 must include the load that X can present (its max_capacitance), or the nets must carry it before timing, and one inverter-to-mux path must be compared with ngspice.
+     - Not built yet: the mux, its Liberty and that path. The case stands on ``signoff/pending``.

@@ -1,22 +1,6 @@
-"""Place and route a cell's transistors with lclayout 0.0.18 and cimeta/tech/sky130.py.
+"""Place and route a cell's transistors with lclayout 0.0.18, from its committed placement.
 
-place_and_route() rebuilds a cell from its committed placement (cells/NAME/placement.json)
-and never places afresh; new_placement() is run once by a developer to create that file.
-
-lclayout is used through its own classes, with four adjustments made in a subclass:
-- no well taps: the template keeps taps in cimeta_tap_1 only, so the tap steps are skipped;
-- channel type from the model name: lclayout takes any model whose name does not start
-  with "n" as a PMOS, which would make every sky130_fd_pr__* device a PMOS;
-- our own transistor outline: lclayout's diffusion is at least one gate pitch plus a contact
-  wide (730 nm here), which leaves 115 nm to the cell edge; ours keeps difftap.3 to the
-  neighbour cell and puts the outer contacts at licon.11 from the gate;
-- the placement file is read from a copy, because lclayout writes it back after loading.
-Routing is made reproducible by _stable_routing() and sorted transistors and I/O pins; each run
-is still a child process with a fixed PYTHONHASHSEED, though the result does not depend on it.
-Poly licons keep tech.poly_contact_edge_to_cell_edge (template EDGE_POLY_LICON) from the sides,
-so the finisher's npc stays off them: _poly_contacts_off_sides() removes nearer poly-to-li1 vias
-and adds a grid column at that distance; their li1 pads are 80 nm longer in y only (li.5), which
-_poly_pad_router() tells the router about.
+The changes made to lclayout through its own classes are listed in doc/template.md.
 """
 
 import json
@@ -38,8 +22,8 @@ class PlacementError(Exception):
     """A placement file is missing or does not fit the netlist."""
 
 
-# ---------------------------------------------------------------------------
-# Netlist: flatten the CDL and drop the bodies
+# NETLIST FOR LCLAYOUT
+# The CDL is flattened and the bodies dropped.
 
 def _cdl_lines(text):
     lines = []
@@ -153,8 +137,8 @@ def _is_nmos(model):
     return "nfet" in model.lower()
 
 
-# ---------------------------------------------------------------------------
-# lclayout with the Cimeta adjustments (imported lazily: only the child process needs them)
+# LCLAYOUT WITH OUR ADJUSTMENTS
+# Imported lazily, because only the child process needs lclayout.
 
 def _classes():
     import klayout.db as db
@@ -470,8 +454,7 @@ def _child(cell, netlist, models, placement, out_gds, placer="", candidates=1, s
     return result.stderr
 
 
-# ---------------------------------------------------------------------------
-# Public functions
+# PLACE AND ROUTE
 
 def check_placement(cell, cdl, placement):
     """Raise PlacementError unless `placement` places exactly the devices of `cdl`."""

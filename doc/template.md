@@ -78,4 +78,6 @@ LibreCell's lclayout 0.0.18 places and routes the inverters with our technology 
 - The channel type is taken from the model name. lclayout takes every model whose name does not start with "n" for a PMOS.
 - Our own transistor outline keeps the diffusion 0.135 um from the sides (difftap.3). lclayout's own outline is 0.73 um wide and would leave 0.115 um.
 - li1 over each diffusion contact is extended by 0.08 um above and below (li.5), and notches are filled one polygon at a time, because lclayout's notch filler fails on KLayout 0.30.
+- Poly contacts keep 0.235 um from the sides. The routing graph's poly contacts nearer than that are removed, a grid column is added at that distance, and the router is told that each poly licon's li1 pad reaches 0.08 um beyond it above and below.
+- The placement file is read from a copy, because lclayout writes it back after loading it.
 - Routing is made reproducible. lclayout's router splits its graph through a set that holds `None`, whose hash is a memory address in Python 3.11, and takes terminals in KLayout's shape order, so two runs could route differently. Our wrapper renumbers the split graph in sorted order and sorts terminals, transistors and pins, so every rebuild gives the same shapes.
