@@ -83,3 +83,10 @@ def test_deck_stops_after_both_edges_and_loops_every_point():
     assert "stop when v(Y) < 0.016 when v(A) > 1.5984" in text
     assert "foreach slew 0.01n 0.1n" in text and "foreach load 0.001p 0.002p" in text
     assert ".lib" in text and " ss\n" in text
+
+
+def test_ngspice_session_that_fails_stops_the_run(tmp_path):
+    cell = cells.schematic("cimeta_inv_2")
+    job = run.Job(corners.corner("tt_025C_1v80"), cell, "leakage", tmp_path / "leakage")
+    with pytest.raises(RuntimeError, match="ngspice"):
+        run.run(job, tmp_path / "missing.spice")

@@ -1,0 +1,84 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cimeta import build, template as t
+from cimeta.characterize import cells
+from cimeta.layout.finish import finish
+from cimeta.layout.draw import box, new_cell
+
+CASES = Path(__file__).parent / "cases"
+
+
+def raw_cell(tmp_path, width=3 * t.SITE_WIDTH, licon_x=None, boundary=True):
+    """A raw cell with one poly pad and its licon at licon_x (the licon's left edge)."""
+    library, cell = new_cell("raw")
+    if boundary:
+        box(cell, t.BOUNDARY, 0, 0, width, t.HEIGHT)
+    if licon_x is not None:
+        box(cell, t.POLY, licon_x - 50, 1400, licon_x + 220, 1730)
+        box(cell, t.LICON, licon_x, 1480, licon_x + 170, 1650)
+    path = tmp_path / "raw.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def npc_box(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*t.NPC))).bbox()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_npc_at_the_least_distance_from_a_side_passes(tmp_path, side):
+    width = 3 * t.SITE_WIDTH
+    x = t.EDGE_POLY_LICON if side == "left" else width - t.EDGE_POLY_LICON - 170
+    finish(raw_cell(tmp_path, width, x), "raw", "logic", tmp_path / "out.gds")
+    found = npc_box(tmp_path / "out.gds")
+    assert min(found.left, width - found.right) == t.EDGE_NPC
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_npc_just_past_the_least_distance_fails(tmp_path, side):
+    width = 3 * t.SITE_WIDTH
+    x = t.EDGE_POLY_LICON - 5 if side == "left" else width - t.EDGE_POLY_LICON - 170 + 5
+    with pytest.raises(ValueError, match="npc"):
+        finish(raw_cell(tmp_path, width, x), "raw", "logic", tmp_path / "out.gds")
+
+
+def test_missing_boundary_fails(tmp_path):
+    with pytest.raises(ValueError, match="no boundary"):
+        finish(raw_cell(tmp_path, boundary=False), "raw", "logic", tmp_path / "out.gds")
+
+
+def test_width_off_the_site_grid_fails(tmp_path):
+    with pytest.raises(ValueError, match="whole number"):
+        finish(raw_cell(tmp_path, width=3 * t.SITE_WIDTH + 10), "raw", "logic", tmp_path / "out.gds")
+
+
+def test_unknown_kind_and_missing_cell_fail(tmp_path):
+    path = raw_cell(tmp_path)
+    with pytest.raises(ValueError, match="kind"):
+        finish(path, "raw", "nokind", tmp_path / "out.gds")
+    with pytest.raises(ValueError, match="no such cell"):
+        finish(path, "other", "logic", tmp_path / "out.gds")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "raw.gds"
+    path.write_bytes(b"not a layout")
+    with pytest.raises(RuntimeError):
+        finish(path, "raw", "logic", tmp_path / "out.gds")
+
+
+def test_cell_without_layout_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    (tmp_path / "cells" / "cimeta_none_1").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError, match="cimeta_none_1"):
+        build.route("cimeta_none_1")
+
+
+def test_schematic_without_pin_kinds_fails():
+    with pytest.raises(ValueError, match="PININFO"):
+        cells.schematic("cimeta_nopininfo_1", root=CASES)
