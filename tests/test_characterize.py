@@ -90,3 +90,11 @@ def test_ngspice_session_that_fails_stops_the_run(tmp_path):
     job = run.Job(corners.corner("tt_025C_1v80"), cell, "leakage", tmp_path / "leakage")
     with pytest.raises(RuntimeError, match="ngspice"):
         run.run(job, tmp_path / "missing.spice")
+
+
+def test_error_printed_by_a_session_that_exits_cleanly_stops_the_run(tmp_path, monkeypatch):
+    deck = "* bad control line\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet x = nosuchvector\nquit\n.endc\n.end\n"
+    monkeypatch.setattr(decks, "leakage_deck", lambda *args: deck)
+    job = run.Job(corners.corner("tt_025C_1v80"), cells.schematic("cimeta_inv_2"), "leakage", tmp_path / "leakage")
+    with pytest.raises(RuntimeError, match="ngspice reported"):
+        run.run(job, tmp_path / "unused.spice")

@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cimeta.schematic import read_schematic
+
 ROOT = Path(__file__).resolve().parents[2]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -73,18 +75,7 @@ class Cell:
 
 
 def schematic(name, root=ROOT):
-    path = root / "cells" / name / f"{name}.cdl"
-    if not path.is_file():
-        raise FileNotFoundError(f"{name}: no schematic at {path}")
-    text = path.read_text()
-    subckt = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not subckt:
-        raise ValueError(f"{path}: no .SUBCKT {name}")
-    ports = subckt.group(1).split()
-    kinds = dict(re.findall(r"(\w+):([IOBPG])", (re.search(r"^\*\.PININFO(.*)$", text, re.M) or [""])[0]))
-    missing = [port for port in ports if port not in kinds and port not in SUPPLIES]
-    if missing:
-        raise ValueError(f"{path}: no PININFO kind for {', '.join(missing)}")
-    inputs = [port for port in ports if kinds.get(port) == "I"]
-    outputs = [port for port in ports if kinds.get(port) == "O"]
-    return Cell(name, ports, inputs, outputs, FUNCTIONS.get(name, {}))
+    found = read_schematic(name, root / "cells" / name / f"{name}.cdl")
+    inputs = [port for port in found.ports if found.kinds[port] == "I"]
+    outputs = [port for port in found.ports if found.kinds[port] == "O"]
+    return Cell(name, found.ports, inputs, outputs, FUNCTIONS.get(name, {}))

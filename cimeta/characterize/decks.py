@@ -1,6 +1,7 @@
 """ngspice decks of the characteriser: one session an arc, looping over every table point."""
 
 from cimeta import kit
+from cimeta.characterize.cells import SUPPLIES
 
 START = 0.1e-9          # s, input edge start, after the operating point
 STEP = 1e-12            # s, tran step and largest step
@@ -21,7 +22,6 @@ def header(title, cell, corner, netlist):
 
 
 def supplies(cell):
-    from cimeta.characterize.cells import SUPPLIES
     return [(port, SUPPLIES[port]) for port in cell.ports if port in SUPPLIES]
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -62,8 +63,8 @@ def run(job, netlist):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed ({result.returncode}) in {job.folder}")
     text = (job.folder / "ngspice.out").read_text()
-    if "error" in text.lower() and "no error" not in text.lower():
-        raise RuntimeError(f"ngspice reported an error in {job.folder}/ngspice.out")
+    if errors := re.findall(r"^\s*error\b.*$", text, re.M | re.I):
+        raise RuntimeError(f"ngspice reported {errors[0].strip()!r} in {job.folder}/ngspice.out")
     return job
 
 
