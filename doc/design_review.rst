@@ -36,7 +36,7 @@ Rows R1 to R10 come from the review of the plan before design work, by reviewers
      - Cold 11-step bisections and full-length transients count 4,254 s of ngspice for two corners, and CI reaches about 72 minutes.
      - high
      - Warm-started bisections, transients that stop after their last crossing, one session per arc, each flop swept once per corner, and stage times printed on every CI run.
-     - ``make check`` prints each stage's elapsed time. Each logic cell and corner is characterised in a few ngspice sessions of up to four arcs each, the leakage states first, because one session takes about 7 to 11 s to load the combined models, and every session runs on one thread (``.option num_threads=1``). Each transient stops 0.3 ns after its last crossing, and every constraint bisection makes a fixed number of trials warm-started from its neighbour. The tap and fill cells are not characterised. On 2026-12-20 ``python -m cimeta.characterize.run`` on 8 workers took 24 sessions, 3018 s of ngspice and 585 s of wall time for both corners, of which the flop took 2012 s and the latch 657 s. On 2 workers that is about 25 minutes, past the plan's 20-minute share, so the share is not met yet. The synchroniser is not characterised yet.
+     - ``make check`` prints each stage's elapsed time. Each logic cell and corner is characterised in a few ngspice sessions of up to four arcs each, the leakage states first, because one session takes about 7 to 11 s to load the combined models, and every session runs on one thread (``.option num_threads=1``). Each transient stops 0.3 ns after its last crossing, and every constraint bisection makes a fixed number of trials warm-started from its neighbour. The tap and fill cells are not characterised. On 2026-12-20, with the runs' edges 0.6 ns apart, ``python -m cimeta.characterize.run --workers 4`` took 24 sessions, 2919 s of ngspice and 894 s of wall time for both corners, of which the flop took 2019 s and the latch 589 s. On 2 workers that is about 25 minutes, past the plan's 20-minute share, so the share is not met yet. The synchroniser is not characterised yet.
    * - R6
      - Both inverters drive outputs with equal loads, repair_design gives them one size, and the routed check finds no instance of the other.
      - high

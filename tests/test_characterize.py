@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cimeta import kit
+from cimeta import kit, liberty
 from cimeta.characterize import cells, corners, decks, run
 
 CASES = Path(__file__).parent / "cases"
@@ -449,3 +449,42 @@ def test_constraint_timing_types_name_the_closing_edge(kind, closing, timing_typ
 def test_a_constraint_of_an_unknown_kind_or_edge_fails(kind, closing):
     with pytest.raises(ValueError, match=f"no constraint timing_type for a {kind} race closed by a {closing} edge"):
         run.constraint_type(kind, closing)
+
+
+# LEAD-UP SPACING
+def lead_limits(pulse_ns, setup_ns):
+    """A flop's pulse and setup tables, flat at the given values."""
+    index = [0.01, 0.25, 1.0]
+    return {("pulse", "CLK", "CLK", None): {"rise": liberty.Table(index, [], [[pulse_ns] * 3])},
+            ("setup", "D", "CLK", "rise"): {"fall": liberty.Table(index, index, [[setup_ns] * 3 for _ in index])}}
+
+
+def test_lead_room_takes_the_longest_pulse_or_setup_in_either_order():
+    flop, ss = cells.schematic("cimeta_dff_1"), corners.corner("ss_100C_1v60")
+    assert run.lead_room(flop, ss, lead_limits(0.3, 0.2)) == (pytest.approx(0.3), "pulse of CLK rise")
+    assert run.lead_room(flop, ss, lead_limits(0.2, 0.3)) == (pytest.approx(0.3), "setup of D fall")
+
+
+def test_lead_room_interpolates_at_the_quick_transition():
+    flop, ss = cells.schematic("cimeta_dff_1"), corners.corner("ss_100C_1v60")
+    limits = {("pulse", "CLK", "CLK", None): {"rise": liberty.Table([0.01, 0.25, 1.0], [], [[0.1, 0.7, 0.9]])}}
+    # at 0.05 ns: 0.1 + 0.6 * 0.04 / 0.24
+    assert run.lead_room(flop, ss, limits)[0] == pytest.approx(0.2)
+
+
+def test_lead_room_refuses_a_constraint_just_past_the_spacing():
+    flop, ss = cells.schematic("cimeta_dff_1"), corners.corner("ss_100C_1v60")
+    limit = decks.SPACING * 1e9 / decks.LEAD_MARGIN
+    run.lead_room(flop, ss, lead_limits(limit * 0.999, 0.1))
+    with pytest.raises(ValueError, match="pulse of CLK rise needs .* exceeds the 0.6 ns"):
+        run.lead_room(flop, ss, lead_limits(limit * 1.001, 0.1))
+    with pytest.raises(ValueError, match="setup of D fall needs"):
+        run.lead_room(flop, ss, lead_limits(0.1, limit * 1.001))
+
+
+def test_lead_room_refuses_missing_or_garbled_tables():
+    flop, ss = cells.schematic("cimeta_dff_1"), corners.corner("ss_100C_1v60")
+    with pytest.raises(ValueError, match="no pulse width or setup"):
+        run.lead_room(flop, ss, {})
+    with pytest.raises(ValueError, match="has no value"):
+        run.lead_room(flop, ss, lead_limits(float("nan"), 0.1))

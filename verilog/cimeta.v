@@ -163,10 +163,10 @@ module cimeta_dff_1 (D, CLK, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2961, 0.2599);
-    $setuphold(posedge CLK, posedge D, 0.0400, -0.0175, notifier, , , CLK_delayed, D_delayed);
-    $setuphold(posedge CLK, negedge D, 0.1200, -0.0225, notifier, , , CLK_delayed, D_delayed);
-    $width(posedge CLK, 0.0943, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.2965, 0.2586);
+    $setuphold(posedge CLK, posedge D, 0.0400, -0.0223, notifier, , , CLK_delayed, D_delayed);
+    $setuphold(posedge CLK, negedge D, 0.1200, -0.0227, notifier, , , CLK_delayed, D_delayed);
+    $width(posedge CLK, 0.0888, 0, notifier);
     $width(negedge CLK, 0.2120, 0, notifier);
   endspecify
 endmodule

@@ -115,7 +115,11 @@ def session_deck(cell, corner, netlist, arcs, states, slews, loads, data):
 # SEQUENTIAL CELLS
 # A sequential cell reaches the state before a measured edge by a run of input vectors from an operating
 # point. Those edges are QUICK and SPACING apart, and the measured edge follows the last of them.
-SPACING = 0.3e-9        # s
+# SPACING must leave every pulse and setup before a measured edge well past its limit. At 0.3 ns the flop's CLK
+# low pulse before the measured edge was short of the 0.32 ns it needs at ss, and CLK to Q fall at 10 ps and
+# 23.5 fF came out 591.9 ps; at 0.6, 1 and 2 ns it was 511.9 ps.
+SPACING = 0.6e-9        # s
+LEAD_MARGIN = 1.5       # SPACING over the longest pulse or setup that a QUICK edge needs
 QUICK = 0.05            # ns, input transition of the edges that lead up to a measured one
 FAR = 1e-6              # s, where the unused edges of a source wait
 LEAKAGE_HOLD = 1.5e-9   # s, a leakage state is held this long after its last edge

@@ -427,6 +427,32 @@ def constraint_tables(cell, corner, jobs):
     return by_kind
 
 
+def lead_room(cell, corner, limits):
+    """Refuses the constraints of a cell whose runs lead up to a measured edge too quickly: every pulse width and
+    setup at the QUICK transition of the leading edges, times LEAD_MARGIN, must fit in SPACING."""
+    quick = decks.QUICK
+    worst = None
+    for (kind, pin, related, _), by_edge in limits.items():
+        if kind not in ("pulse", "setup"):
+            continue
+        for edge, found in by_edge.items():
+            if found.index_2:
+                at_quick = [np.interp(quick, found.index_2, row) for row in found.values]
+                value = float(np.interp(quick, found.index_1, at_quick))
+            else:
+                value = float(np.interp(quick, found.index_1, found.values[0]))
+            if not np.isfinite(value):
+                raise ValueError(f"{cell.name}, {corner.name}: {kind} of {pin} {edge} has no value at {quick} ns")
+            if worst is None or value > worst[0]:
+                worst = (value, f"{kind} of {pin} {edge}")
+    if worst is None:
+        raise ValueError(f"{cell.name}, {corner.name}: no pulse width or setup to compare with the spacing of its runs")
+    if decks.LEAD_MARGIN * worst[0] * 1e-9 > decks.SPACING:
+        raise ValueError(f"{cell.name}, {corner.name}: {worst[1]} needs {worst[0]:.4g} ns at {quick} ns, and {decks.LEAD_MARGIN:g} times "
+                         f"that exceeds the {decks.SPACING * 1e9:g} ns between the edges that lead up to a measured one")
+    return worst
+
+
 def assemble_sequential(cell, corner, jobs, build):
     vdd = corner.vdd
     storage = cell.storage
@@ -458,6 +484,7 @@ def assemble_sequential(cell, corner, jobs, build):
             quiet.setdefault(sequence.pin, {}).setdefault(edge, []).append(points)
             charges[sequence.pin].setdefault(edge, []).append(abs(points[3]["charge"]))
     limits = constraint_tables(cell, corner, [job for job in jobs if isinstance(job, ConstraintJob)])
+    lead_room(cell, corner, limits)
 
     # OUTPUTS
     pins = []

@@ -70,7 +70,7 @@ A sequential cell is described to the characteriser by its Liberty storage group
 
 ### Runs of vectors
 
-Each measured edge follows the run that reaches its state. The edges of the run are 0.05 ns transitions 0.3 ns apart, starting at 0.1 ns, and the measured edge starts 0.3 ns after the last of them. Energy, charge and delay are taken from the start of the measured edge, so nothing of the run is counted. Every input is a behavioural source, `pwl(time, ...)` of its own start, ramp and level parameters, behind a 0 V source that reads the pin's current. A pwl voltage source sets a breakpoint at every corner, and with pwl sources ngspice 45 aborted three characterisation runs of the latch with "Timestep too small" in a bisection trial, at a corner or at a stop time a whole number of 1 ps steps past one. The behavioural source sets no breakpoint, and no run has aborted since. Every run still stops by a condition on time, half a step past a whole number of steps after the last corner of its stimulus.
+Each measured edge follows the run that reaches its state. The edges of the run are 0.05 ns transitions 0.6 ns apart, starting at 0.1 ns, and the measured edge starts 0.6 ns after the last of them. The spacing must leave every clock pulse and setup of the run well past its limit. At 0.3 ns the flop's CLK low pulse before a measured CLK rise was shorter than the 0.32 ns that it needs at ss, and CLK to Q fall at 10 ps and 23.5 fF came out 591.9 ps, where runs spaced 0.6, 1 and 2 ns all gave 511.9 ps. The characteriser therefore refuses a cell whose longest pulse width or setup at 0.05 ns, times 1.5, exceeds the spacing. Energy, charge and delay are taken from the start of the measured edge, so nothing of the run is counted. Every input is a behavioural source, `pwl(time, ...)` of its own start, ramp and level parameters, behind a 0 V source that reads the pin's current. A pwl voltage source sets a breakpoint at every corner, and with pwl sources ngspice 45 aborted three characterisation runs of the latch with "Timestep too small" in a bisection trial, at a corner or at a stop time a whole number of 1 ps steps past one. The behavioural source sets no breakpoint, and no run has aborted since. Every run still stops by a condition on time, half a step past a whole number of steps after the last corner of its stimulus.
 
 | figure | how |
 |---|---|
@@ -123,7 +123,7 @@ The model follows the kit's form for a latch: a sequential UDP with a notifier i
 
 cimeta_dff_1 has `ff (IQ, IQ_N)` with clocked_on CLK and next_state D, and Q has the function IQ, in the form of the kit's dfxtp_1. The stored value takes D where CLK rises and nothing else moves it. No operating point settles it, since the slave loop holds while CLK is 0 and the master loop while CLK is 1, so every run starts with a CLK rise. The runs reach all eight states of the kit's leakage list, each of D, CLK and Q.
 
-At 47.5 fF and ss, Q took 2.56 ns after that first CLK rise to come within 1% of its rail, where the runs' 0.3 ns spacing had left it at 0.72 V when the measured edge began. Every later edge of a flop's run therefore starts 2.7 ns later than the spacing gives. The latch's runs are unchanged.
+At 47.5 fF and ss, Q took 2.56 ns after that first CLK rise to come within 1% of its rail, where a spacing of 0.3 ns had left it at 0.72 V when the measured edge began. Every later edge of a flop's run therefore starts 2.7 ns later than the spacing gives. The latch's runs are unchanged.
 
 | figure | how |
 |---|---|
