@@ -37,6 +37,6 @@ Figures at 50 ps input transition and 5 fF, interpolated from each library's own
 | cimeta_latch_1, tt | 20.78 | 219.9 / 241.6 | 265.5 / 260.6 | 3.4 / 76.8 | 1.1 / -72.8 |
 | cimeta_latch_1, ss | 20.78 | 339.1 / 375.1 | 406.2 / 407.4 | 28.2 / 131.3 | -17.4 / -122.8 |
 | sky130_fd_sc_hd__dlxtp_1, tt | 15.01 | 337.1 / 234.6 | 319.7 / 277.7 | 194.6 / 36.2 | -182.5 / -25.0 |
-| sky130_fd_sc_hs__dlxtp_1, tt | 25.57 | 238.7 / 195.3 | 200.1 / 209.8 | | |
+| sky130_fd_sc_hs__dlxtp_1, tt | 25.57 | 238.7 / 195.3 | 200.1 / 209.8 | 177.4 / 82.9 | -65.8 / 28.6 |
 
-These figures were read on 2026-12-20 from the Liberty files of this commit and the kit's by a scratch script that is not committed. The setup and hold of the hs latch were not read.
+These figures were read on 2026-12-20 from the Liberty files of this commit and the kit's by a scratch script that is not committed.
