@@ -1,14 +1,13 @@
 import dataclasses
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from cimeta import template
 from cimeta.layout.chain import Chain, Contact, Licon, LiconOf, Strip, TrackBy, chain_layout
-from cimeta.layout.finish import finish
 from cimeta.lef import macro
-from cimeta.schematic import read_schematic
+
+from layout_helpers import draw_chain, region
 
 CELL = "t_buffer"
 CDL = Path(__file__).parent / "cases" / "layout" / f"{CELL}.cdl"
@@ -31,19 +30,9 @@ BUFFER = Chain(
 
 
 def test_a_second_description_draws_its_own_schematic(tmp_path):
-    library, plan = chain_layout(CELL, CDL, BUFFER)
-    raw = tmp_path / "raw.gds"
-    library.write_gds(str(raw))
-    finished = tmp_path / f"{CELL}.gds"
-    finish(raw, CELL, "logic", finished, read_schematic(CELL, CDL).ports)
-    layout = db.Layout()
-    layout.read(str(raw))
-
-    def region(layer):
-        return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
-
+    raw, finished, plan = draw_chain(tmp_path, CELL, CDL, BUFFER)
     gates = sorted((box.bbox().height(), box.bbox().left + template.GATE_LENGTH // 2)
-                   for box in (region(template.POLY) & region(template.DIFF)).each())
+                   for box in (region(raw, template.POLY) & region(raw, template.DIFF)).each())
     assert gates == sorted([(420, plan.gates["N0"]), (640, plan.gates["P0"]), (420, plan.gates["N1"]), (640, plan.gates["P1"])])
     assert plan.width == 4 * template.SITE_WIDTH
     access = {}

@@ -1,20 +1,17 @@
 import dataclasses
-import hashlib
-import importlib.util
 import re
-from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from cimeta import build, template
+from cimeta import template
 from cimeta.layout.chain import Chain, Contact, GateOf, Licon, Poly, Strip, TrackBy, chain_layout, track_y
-from cimeta.layout.finish import finish
-from cimeta.layout.rules import MET1_SPACE
 from cimeta.lef import macro
 from cimeta.schematic import read_schematic
 
-ROOT = Path(__file__).resolve().parents[1]
+from layout_helpers import (ROOT, SIDE_KEEP_OUTS, VIA_MET1, clear_of, draw_chain, extracted_nets, finished_cell,
+                            fingerprint, gate_sizes, labels, layout_module, outside, region, schematic_sizes,
+                            schematic_variant, spot, via_clear_of)
+
 CELL = "cimeta_dff_1"
 SOURCE = ROOT / "cells" / CELL
 CDL = SOURCE / f"{CELL}.cdl"
@@ -26,8 +23,6 @@ PROBES = {
     "dn": ("N0", "P0", "N3", "P3"),
     "master_k": ("x1_N2", "x1_P2", "N4", "P4", "x1_N1", "x1_P1"),
 }
-# met1 of the sky130hs via L1M1_PR in both orientations, half width and half height in nm
-VIA_MET1 = ((145, 115), (115, 145))
 # Finished layouts of the other cells, built at the commit before the flop: sha256 of every shape.
 OTHER_CELLS = {
     "cimeta_inv_2": "8d382611b216ae9fddb283312ac34fb680932ae079bbe4e6f90bf07a16b0e393",
@@ -42,63 +37,17 @@ OTHER_CELLS = {
 
 
 def description():
-    spec = importlib.util.spec_from_file_location("dff_layout", SOURCE / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.FLOP
+    return layout_module(CELL).FLOP
 
 
 def draw(tmp_path, name=CELL, cdl=CDL, chain=None):
-    library, plan = chain_layout(name, cdl, chain or description())
-    raw = tmp_path / "raw.gds"
-    library.write_gds(str(raw))
-    finished = tmp_path / f"{name}.gds"
-    finish(raw, name, "logic", finished, read_schematic(name, cdl).ports)
-    return raw, finished, plan
+    return draw_chain(tmp_path, name, cdl, chain or description())
 
 
 def variant(tmp_path, *changes, source=CDL):
-    """A copy of the schematic with each (old, new) text exchanged once, in a cell folder beside a copy of the
-    latch's, whose file defines the loop subcircuit."""
-    text = source.read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / "cells" / CELL / source.name
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    latch = tmp_path / "cells" / LATCH_CDL.parent.name / LATCH_CDL.name
-    latch.parent.mkdir(parents=True, exist_ok=True)
-    latch.write_text(LATCH_CDL.read_text())
-    return path
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def region(path, layer):
-    layout, cell = read(path)
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def labels(path, layer):
-    layout, cell = read(path)
-    return [(text.string, text.trans.disp.x, text.trans.disp.y)
-            for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layer))).each()]
-
-
-def fingerprint(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    lines = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for cell in layout.each_cell():
-            lines += [f"{cell.name} {info.layer}/{info.datatype} {shape}" for shape in cell.shapes(index).each()]
-    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+    """A copy of the schematic in a cell folder beside a copy of the latch's, whose file defines the loop
+    subcircuit."""
+    return schematic_variant(source, tmp_path / "cells" / CELL / source.name, changes, [LATCH_CDL])
 
 
 @pytest.fixture(scope="module")
@@ -128,17 +77,9 @@ def test_the_loop_is_defined_once_with_the_latch():
 
 def test_device_widths_equal_the_schematic(drawn):
     raw, _, _ = drawn
-    gates = region(raw, template.POLY) & region(raw, template.DIFF)
-    found = []
-    for gate in gates.each():
-        assert gate.is_box(), gate
-        box = gate.bbox()
-        model = template.NMOS if box.top <= template.NWELL_Y else template.PMOS
-        found.append((model, box.height(), box.width()))
-    wanted = [(device.model, round(device.w * 1000), round(device.l * 1000))
-              for device in read_schematic(CELL, CDL).devices]
+    wanted = schematic_sizes(CELL, CDL)
     assert len(wanted) == 24
-    assert sorted(found) == sorted(wanted)
+    assert sorted(gate_sizes(raw)) == sorted(wanted)
 
 
 def test_sixteen_sites_on_one_row(drawn):
@@ -154,18 +95,12 @@ def test_every_pin_has_an_access_point(access):
     assert all(access.values()), access
 
 
-def clear_of(met1, x0, y0, x1, y1):
-    reach = MET1_SPACE - 1
-    return db.Region(db.Box(x0 - reach, y0 - reach, x1 + reach, y1 + reach)).interacting(met1).is_empty()
-
-
 def test_every_pin_has_an_access_point_clear_of_other_met1(drawn, access):
     # A router's via on the point must keep met1.2 from the met1 of the cell's wires and rails.
     _, finished, _ = drawn
     met1 = region(finished, template.MET1)
     for pin in PINS:
-        assert any(clear_of(met1, x - half_x, y - half_y, x + half_x, y + half_y)
-                   for x, y in access[pin] for half_x, half_y in VIA_MET1), (pin, access[pin])
+        assert any(via_clear_of(met1, x, y) for x, y in access[pin]), (pin, access[pin])
 
 
 @pytest.mark.parametrize("pins, track", [(("Q", "D"), 5), (("CLK",), 3)])
@@ -191,44 +126,10 @@ def test_probes_are_no_pins(drawn):
     assert pins == read_schematic(CELL, CDL).ports
     pin_shapes = region(finished, template.LI1_PIN)
     for net, x, y in labels(finished, template.LI1_LABEL):
-        spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-        assert pin_shapes.interacting(spot).is_empty() == (net in PROBES), net
+        assert pin_shapes.interacting(spot(x, y)).is_empty() == (net in PROBES), net
 
 
 # PROBE LABELS
-
-def extracted_nets(path):
-    """{net: the devices (gate x, is NMOS) whose source or drain it reaches}, nets named by their labels."""
-    layout = db.Layout()
-    layout.read(str(path))
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
-
-    def layer(pair, name):
-        return extractor.make_layer(layout.layer(*pair), name)
-
-    diff, poly, licon = layer(template.DIFF, "diff"), layer(template.POLY, "poly"), layer(template.LICON, "licon")
-    li1, mcon, met1 = layer(template.LI1, "li1"), layer(template.MCON, "mcon"), layer(template.MET1, "met1")
-    nwell = layer(template.NWELL, "nwell")
-    li1_text = extractor.make_text_layer(layout.layer(*template.LI1_LABEL), "li1_text")
-    gate = poly & diff
-    source_drain = diff - poly
-    for kind, area in (("nmos", gate - nwell), ("pmos", gate & nwell)):
-        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
-                                  {"SD": source_drain, "G": area, "P": poly})
-    for first, second in ((source_drain, licon), (poly, licon), (licon, li1), (li1, mcon), (mcon, met1)):
-        extractor.connect(first, second)
-    extractor.connect(li1)
-    extractor.connect(met1)
-    extractor.connect(li1, li1_text)
-    extractor.extract_netlist()
-    circuit = next(extractor.netlist().each_circuit_top_down())
-    reached = {}
-    for device in circuit.each_device():
-        x, y = round(device.trans.disp.x * 1000), round(device.trans.disp.y * 1000)
-        for terminal in ("S", "D"):
-            reached.setdefault(device.net_for_terminal(terminal).name, set()).add((x, y < template.NWELL_Y))
-    return reached
-
 
 def test_probe_labels_sit_on_their_nets(drawn):
     _, finished, plan = drawn
@@ -242,33 +143,24 @@ def test_probe_labels_sit_on_their_nets(drawn):
 
 # SIDES
 
-@pytest.mark.parametrize("layer, keep", [
-    (template.DIFF, template.EDGE_DIFF), (template.POLY, template.EDGE_POLY), (template.LICON, template.EDGE_LICON),
-    (template.LI1, template.EDGE_LI1), (template.MET1, template.EDGE_MET1)])
+@pytest.mark.parametrize("layer, keep", SIDE_KEEP_OUTS)
 def test_nothing_within_the_side_keep_outs(drawn, layer, keep):
     raw, _, _ = drawn
-    width = region(raw, template.BOUNDARY).bbox().width()
-    inner = db.Region(db.Box(keep, -template.HEIGHT, width - keep, 2 * template.HEIGHT))
     assert not region(raw, layer).is_empty()
-    assert (region(raw, layer) - inner).is_empty()
+    assert outside(raw, layer, keep, -template.HEIGHT, 2 * template.HEIGHT).is_empty()
 
 
 def test_npc_keeps_off_the_sides(drawn):
     _, finished, _ = drawn
-    width = region(finished, template.BOUNDARY).bbox().width()
-    npc = region(finished, template.NPC)
-    assert not npc.is_empty()
-    assert (npc - db.Region(db.Box(template.EDGE_NPC, 0, width - template.EDGE_NPC, template.HEIGHT))).is_empty()
+    assert not region(finished, template.NPC).is_empty()
+    assert outside(finished, template.NPC, template.EDGE_NPC, 0, template.HEIGHT).is_empty()
 
 
 # OTHER CELLS
 
 @pytest.mark.parametrize("name", sorted(OTHER_CELLS))
 def test_other_cells_are_drawn_as_before(tmp_path, name):
-    _, raw = build.raw_layout(name, tmp_path)
-    finished = tmp_path / f"{name}.gds"
-    finish(raw, name, build.kind(name), finished, read_schematic(name, ROOT / "cells" / name / f"{name}.cdl").ports)
-    assert fingerprint(finished) == OTHER_CELLS[name]
+    assert fingerprint(finished_cell(tmp_path, name)[1]) == OTHER_CELLS[name]
 
 
 # SCHEMATICS THE FLOP'S DESCRIPTION REFUSES

@@ -6,15 +6,14 @@ import pytest
 from cimeta import template
 from cimeta.layout import mux
 from cimeta.layout.finish import finish
-from cimeta.layout.rules import MET1_SPACE
 from cimeta.lef import macro
-from cimeta.schematic import read_schematic
+
+from layout_helpers import (SIDE_KEEP_OUTS, gate_sizes, labels, outside, region, schematic_sizes, schematic_variant,
+                            via_clear_of)
 
 CELL = "cimeta_mux2_1"
 CDL = Path(__file__).resolve().parents[1] / "cells" / CELL / f"{CELL}.cdl"
 PINS = ["A0", "A1", "S", "X"]
-# met1 of the sky130hs via L1M1_PR in both orientations, half width and half height in nm
-VIA_MET1 = ((145, 115), (115, 145))
 
 
 def draw(tmp_path, cdl=CDL):
@@ -26,31 +25,7 @@ def draw(tmp_path, cdl=CDL):
 
 
 def variant(tmp_path, *changes):
-    """The committed schematic with each (old, new) text exchanged once."""
-    text = CDL.read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / f"{CELL}.cdl"
-    path.write_text(text)
-    return path
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def region(path, layer):
-    layout, cell = read(path)
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def labels(path, layer):
-    layout, cell = read(path)
-    return [(text.string, text.trans.disp.x, text.trans.disp.y)
-            for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layer))).each()]
+    return schematic_variant(CDL, tmp_path / f"{CELL}.cdl", changes)
 
 
 @pytest.fixture(scope="module")
@@ -62,16 +37,7 @@ def drawn(tmp_path_factory):
 
 def test_device_widths_equal_the_schematic(drawn):
     raw, _ = drawn
-    gates = region(raw, template.POLY) & region(raw, template.DIFF)
-    found = []
-    for gate in gates.each():
-        assert gate.is_box(), gate
-        box = gate.bbox()
-        model = template.NMOS if box.top <= template.NWELL_Y else template.PMOS
-        found.append((model, box.height(), box.width()))
-    wanted = [(device.model, round(device.w * 1000), round(device.l * 1000))
-              for device in read_schematic(CELL, CDL).devices]
-    assert sorted(found) == sorted(wanted)
+    assert sorted(gate_sizes(raw)) == sorted(schematic_sizes(CELL, CDL))
 
 
 # PINS
@@ -96,15 +62,9 @@ def test_every_pin_has_an_access_point_clear_of_other_met1(drawn):
             if polygon.inside(db.Point(x, y)):
                 owners[str(polygon)] = text
     assert sorted(set(owners.values())) == ["A1", "VGND", "VPWR", "X"]
-
-    def clear(pin, x, y):
-        others = db.Region([polygon for polygon in met1.each() if owners.get(str(polygon)) != pin])
-        reach = MET1_SPACE - 1
-        return any(db.Region(db.Box(x - half_x - reach, y - half_y - reach, x + half_x + reach, y + half_y + reach))
-                   .interacting(others).is_empty() for half_x, half_y in VIA_MET1)
-
     for pin in PINS:
-        assert any(clear(pin, x, y) for x, y in access[pin]), (pin, access[pin])
+        others = db.Region([polygon for polygon in met1.each() if owners.get(str(polygon)) != pin])
+        assert any(via_clear_of(others, x, y) for x, y in access[pin]), (pin, access[pin])
 
 
 def test_labels_follow_the_schematic(tmp_path):
@@ -125,23 +85,17 @@ def test_labels_follow_the_schematic(tmp_path):
 
 # SIDES
 
-@pytest.mark.parametrize("layer, keep", [
-    (template.DIFF, template.EDGE_DIFF), (template.POLY, template.EDGE_POLY), (template.LICON, template.EDGE_LICON),
-    (template.LI1, template.EDGE_LI1), (template.MET1, template.EDGE_MET1)])
+@pytest.mark.parametrize("layer, keep", SIDE_KEEP_OUTS)
 def test_nothing_within_the_side_keep_outs(drawn, layer, keep):
     raw, _ = drawn
-    width = region(raw, template.BOUNDARY).bbox().width()
-    inner = db.Region(db.Box(keep, -template.HEIGHT, width - keep, 2 * template.HEIGHT))
     assert not region(raw, layer).is_empty()
-    assert (region(raw, layer) - inner).is_empty()
+    assert outside(raw, layer, keep, -template.HEIGHT, 2 * template.HEIGHT).is_empty()
 
 
 def test_npc_keeps_off_the_sides(drawn):
     _, finished = drawn
-    width = region(finished, template.BOUNDARY).bbox().width()
-    npc = region(finished, template.NPC)
-    assert not npc.is_empty()
-    assert (npc - db.Region(db.Box(template.EDGE_NPC, 0, width - template.EDGE_NPC, template.HEIGHT))).is_empty()
+    assert not region(finished, template.NPC).is_empty()
+    assert outside(finished, template.NPC, template.EDGE_NPC, 0, template.HEIGHT).is_empty()
 
 
 def test_five_sites_on_one_row(drawn):

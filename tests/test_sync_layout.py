@@ -1,27 +1,22 @@
 import dataclasses
-import hashlib
-import importlib.util
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from cimeta import build, template
 from cimeta.layout.chain import chain_layout
-from cimeta.layout.compose import Composition, Placed, Wire, compose
-from cimeta.layout.finish import finish
-from cimeta.layout.rules import MET1_SPACE
+from cimeta.layout.compose import Placed, Wire, compose
 from cimeta.lef import macro
 from cimeta.schematic import read_schematic
 
-ROOT = Path(__file__).resolve().parents[1]
+from layout_helpers import (ROOT, SIDE_KEEP_OUTS, finished_cell, fingerprint, labels, layout_module, outside, region,
+                            schematic_variant, spot, via_clear_of)
+
 CELL = "cimeta_sync2_1"
 FLOP = "cimeta_dff_1"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 FLOP_CDL = ROOT / "cells" / FLOP / f"{FLOP}.cdl"
 PINS = ["CLK", "D", "Q"]
-# met1 of the sky130hs via L1M1_PR in both orientations, half width and half height in nm
-VIA_MET1 = ((145, 115), (115, 145))
 # Finished layouts of the flop and the other cells, built at the commit before the synchroniser: sha256 of every shape.
 OTHER_CELLS = {
     "cimeta_inv_2": "8d382611b216ae9fddb283312ac34fb680932ae079bbe4e6f90bf07a16b0e393",
@@ -51,71 +46,15 @@ PROBES = {
 }
 
 
-def module(source):
-    spec = importlib.util.spec_from_file_location(source.parent.name + "_layout", source)
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
-
-
 def description():
-    return module(ROOT / "cells" / CELL / "layout.py").SYNC
-
-
-def finished_cell(tmp_path, name):
-    _, raw = build.raw_layout(name, tmp_path)
-    finished = tmp_path / f"{name}.gds"
-    finish(raw, name, build.kind(name), finished, read_schematic(name, ROOT / "cells" / name / f"{name}.cdl").ports)
-    return raw, finished
+    return layout_module(CELL).SYNC
 
 
 def variant(tmp_path, *changes):
-    """A copy of the schematic with each (old, new) text exchanged once, in a cell folder beside copies of the
-    flop's and the latch's, which define the subcircuits it places."""
-    text = CDL.read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    for source in (FLOP_CDL, ROOT / "cells" / "cimeta_latch_1" / "cimeta_latch_1.cdl"):
-        copy = tmp_path / "cells" / source.parent.name / source.name
-        copy.parent.mkdir(parents=True, exist_ok=True)
-        copy.write_text(source.read_text())
-    path = tmp_path / "cells" / CELL / CDL.name
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def region(path, layer):
-    layout, cell = read(path)
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def labels(path, layer):
-    layout, cell = read(path)
-    return [(text.string, text.trans.disp.x, text.trans.disp.y)
-            for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layer))).each()]
-
-
-def fingerprint(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    lines = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for cell in layout.each_cell():
-            lines += [f"{cell.name} {info.layer}/{info.datatype} {shape}" for shape in cell.shapes(index).each()]
-    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
-
-
-def spot(x, y):
-    return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    """A copy of the schematic in a cell folder beside copies of the flop's and the latch's, which define the
+    subcircuits it places."""
+    return schematic_variant(CDL, tmp_path / "cells" / CELL / CDL.name, changes,
+                             [FLOP_CDL, ROOT / "cells" / "cimeta_latch_1" / "cimeta_latch_1.cdl"])
 
 
 @pytest.fixture(scope="module")
@@ -126,7 +65,7 @@ def drawn(tmp_path_factory):
 @pytest.fixture(scope="module")
 def flop(tmp_path_factory):
     """The flop's width and the x of each device's gate in it."""
-    _, plan = chain_layout(FLOP, FLOP_CDL, module(ROOT / "cells" / FLOP / "layout.py").FLOP)
+    _, plan = chain_layout(FLOP, FLOP_CDL, layout_module(FLOP).FLOP)
     return plan.width, plan.gates
 
 
@@ -182,10 +121,7 @@ def test_every_pin_has_an_access_point_clear_of_other_met1(drawn, access):
         for place in spots:
             own_li1 += pin_li1.interacting(place)
         other = met1.not_interacting(mcon.interacting(own_li1))
-        reach = MET1_SPACE - 1
-        assert any(db.Region(db.Box(x - half_x - reach, y - half_y - reach, x + half_x + reach, y + half_y + reach))
-                   .interacting(other).is_empty()
-                   for x, y in access[pin] for half_x, half_y in VIA_MET1), (pin, access[pin])
+        assert any(via_clear_of(other, x, y) for x, y in access[pin]), (pin, access[pin])
 
 
 def test_pins_are_the_schematic_ports_and_mid_is_none(drawn):
@@ -291,23 +227,17 @@ def test_no_flop_probe_keeps_its_own_name(drawn):
 
 # SIDES
 
-@pytest.mark.parametrize("layer, keep", [
-    (template.DIFF, template.EDGE_DIFF), (template.POLY, template.EDGE_POLY), (template.LICON, template.EDGE_LICON),
-    (template.LI1, template.EDGE_LI1), (template.MET1, template.EDGE_MET1)])
+@pytest.mark.parametrize("layer, keep", SIDE_KEEP_OUTS)
 def test_nothing_within_the_side_keep_outs(drawn, layer, keep):
     raw, _ = drawn
-    width = region(raw, template.BOUNDARY).bbox().width()
-    inner = db.Region(db.Box(keep, -template.HEIGHT, width - keep, 2 * template.HEIGHT))
     assert not region(raw, layer).is_empty()
-    assert (region(raw, layer) - inner).is_empty()
+    assert outside(raw, layer, keep, -template.HEIGHT, 2 * template.HEIGHT).is_empty()
 
 
 def test_npc_keeps_off_the_sides(drawn):
     _, finished = drawn
-    width = region(finished, template.BOUNDARY).bbox().width()
-    npc = region(finished, template.NPC)
-    assert not npc.is_empty()
-    assert (npc - db.Region(db.Box(template.EDGE_NPC, 0, width - template.EDGE_NPC, template.HEIGHT))).is_empty()
+    assert not region(finished, template.NPC).is_empty()
+    assert outside(finished, template.NPC, template.EDGE_NPC, 0, template.HEIGHT).is_empty()
 
 
 # OTHER CELLS
