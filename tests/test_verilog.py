@@ -122,12 +122,12 @@ def test_mux_model_follows_its_function_and_keeps_agreeing_inputs_through_an_unk
 
 
 # LATCH
+def constraint(offset):
+    return Table([0.01, 0.25, 1.0], [0.01, 0.25, 1.0], [[offset + row / 10 + column / 100 for column in range(3)] for row in range(3)])
+
+
 def latch_library():
     delay = Table(TRANSITIONS, LOADS, [[0.1 + row / 10 + column / 100 for column in range(3)] for row in range(3)])
-
-    def constraint(offset):
-        return Table([0.01, 0.25, 1.0], [0.01, 0.25, 1.0], [[offset + row / 10 + column / 100 for column in range(3)] for row in range(3)])
-
     setup = Timing("GATE", None, "setup_falling", rise_constraint=constraint(0.001), fall_constraint=constraint(0.034))
     hold = Timing("GATE", None, "hold_falling", rise_constraint=constraint(0.002), fall_constraint=constraint(-0.032))
     pulse = Timing("GATE", None, "min_pulse_width", rise_constraint=Table([0.01, 0.25, 1.0], [], [[0.047, 0.23, 0.83]]))
@@ -140,9 +140,9 @@ def latch_library():
     return Library("cimeta_tt_025C_1v80", "tt", 1.8, 25, [latch])
 
 
-def simulate(tmp_path, bench, *flags):
+def simulate(tmp_path, library, bench, *flags):
     model = tmp_path / "cimeta.v"
-    write(latch_library(), model, (0.06, 0.005))
+    write(library, model, (0.06, 0.005))
     path = tmp_path / "bench.v"
     path.write_text(bench)
     compiled = tmp_path / "bench.vvp"
@@ -186,22 +186,33 @@ endmodule
 
 @pytest.mark.parametrize("flags", [(), ("-gspecify",)])
 def test_latch_model_is_transparent_while_gate_is_high_and_holds_while_low(tmp_path, flags):
-    seen, _ = simulate(tmp_path, LATCH_BENCH, *flags)
+    seen, _ = simulate(tmp_path, latch_library(), LATCH_BENCH, *flags)
     assert (seen["open_low"], seen["open_high"], seen["held_high"], seen["held_low"]) == ("0", "1", "1", "0")
     # a notifier edge makes the stored value unknown
     assert seen["notified"] == "x"
 
 
 def test_latch_model_holds_a_defined_value_after_a_setup_violation_in_icarus(tmp_path):
-    seen, warnings = simulate(tmp_path, LATCH_BENCH, "-gspecify")
+    seen, warnings = simulate(tmp_path, latch_library(), LATCH_BENCH, "-gspecify")
     assert seen["violated"] == "1"
     assert "Timing checks are not supported" in warnings
 
 
 @pytest.mark.xfail(strict=True, reason="Icarus Verilog 13 runs no timing checks, so $setuphold never toggles the notifier")
 def test_latch_model_turns_unknown_after_a_setup_violation(tmp_path):
-    seen, _ = simulate(tmp_path, LATCH_BENCH, "-gspecify")
+    seen, _ = simulate(tmp_path, latch_library(), LATCH_BENCH, "-gspecify")
     assert seen["violated"] == "x"
+
+
+def random_steps(seed, clock, start):
+    """300 steps of (D, clock) levels from the start levels, each moving one of the two to another of 0, 1 and x."""
+    generator = random.Random(seed)
+    steps, levels = [], {"D": start[0], clock: start[1]}
+    for _ in range(300):
+        pin = generator.choice(["D", clock])
+        levels[pin] = generator.choice([level for level in "01x" if level != levels[pin]])
+        steps.append((levels["D"], levels[clock]))
+    return steps
 
 
 def expected_latch(steps):
@@ -218,16 +229,11 @@ def expected_latch(steps):
 
 
 def test_latch_udp_follows_the_latch_rule_over_unknown_levels(tmp_path):
-    generator = random.Random(7)
-    steps, levels = [], {"D": "0", "GATE": "1"}
-    for _ in range(300):
-        pin = generator.choice(["D", "GATE"])
-        levels[pin] = generator.choice([level for level in "01x" if level != levels[pin]])
-        steps.append((levels["D"], levels["GATE"]))
+    steps = random_steps(7, "GATE", ("0", "1"))
     body = "\n".join(f"    D = 1'b{data}; GATE = 1'b{gate};\n    #1 $display(\"step{number} %b\", Q);" for number, (data, gate) in enumerate(steps))
     bench = ("`timescale 1ns / 1ps\nmodule bench;\n  reg D, GATE;\n  wire Q;\n  cimeta_latch_1 dut (.D(D), .GATE(GATE), .Q(Q));\n"
              f"  initial begin\n    D = 1'b0; GATE = 1'b1;\n    #1;\n{body}\n    $finish;\n  end\nendmodule\n")
-    seen, _ = simulate(tmp_path, bench)
+    seen, _ = simulate(tmp_path, latch_library(), bench)
     assert [seen[f"step{number}"] for number in range(len(steps))] == expected_latch(steps)
 
 
@@ -260,10 +266,6 @@ def test_a_ff_group_without_next_state_is_refused(tmp_path):
 # FLOP
 def flop_library():
     delay = Table(TRANSITIONS, LOADS, [[0.3 + row / 10 + column / 100 for column in range(3)] for row in range(3)])
-
-    def constraint(offset):
-        return Table([0.01, 0.25, 1.0], [0.01, 0.25, 1.0], [[offset + row / 10 + column / 100 for column in range(3)] for row in range(3)])
-
     setup = Timing("CLK", None, "setup_rising", rise_constraint=constraint(0.091), fall_constraint=constraint(0.124))
     hold = Timing("CLK", None, "hold_rising", rise_constraint=constraint(-0.042), fall_constraint=constraint(-0.061))
     pulse = Timing("CLK", None, "min_pulse_width", rise_constraint=Table([0.01, 0.25, 1.0], [], [[0.117, 0.3, 0.9]]),
@@ -274,18 +276,6 @@ def flop_library():
         Pin("Q", "output", function="IQ", timing=[Timing("CLK", "non_unate", "rising_edge", cell_rise=delay, cell_fall=delay)]),
     ], pg_pins=SUPPLIES, storage=[liberty.Storage("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D"})])
     return Library("cimeta_tt_025C_1v80", "tt", 1.8, 25, [flop])
-
-
-def simulate_flop(tmp_path, bench, *flags):
-    model = tmp_path / "cimeta.v"
-    write(flop_library(), model, (0.06, 0.005))
-    path = tmp_path / "bench.v"
-    path.write_text(bench)
-    compiled = tmp_path / "bench.vvp"
-    result = subprocess.run(["iverilog", *flags, "-o", str(compiled), str(model), str(path)], capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
-    return dict(line.split() for line in run.stdout.splitlines() if re.fullmatch(r"\w+ [01xz]", line))
 
 
 FLOP_BENCH = """
@@ -319,7 +309,7 @@ endmodule
 
 @pytest.mark.parametrize("flags", [(), ("-gspecify",)])
 def test_flop_model_captures_d_on_the_rising_clock_and_holds_otherwise(tmp_path, flags):
-    seen = simulate_flop(tmp_path, FLOP_BENCH, *flags)
+    seen, _ = simulate(tmp_path, flop_library(), FLOP_BENCH, *flags)
     assert seen["unclocked"] == "x"
     assert (seen["captured_high"], seen["high_clock_holds"], seen["falling_clock_holds"]) == ("1", "1", "1")
     assert (seen["low_clock_holds"], seen["captured_low"], seen["notified"]) == ("1", "0", "x")
@@ -340,16 +330,11 @@ def expected_flop(steps):
 
 
 def test_flop_udp_follows_the_flop_rule_over_unknown_levels(tmp_path):
-    generator = random.Random(11)
-    steps, levels = [], {"D": "0", "CLK": "0"}
-    for _ in range(300):
-        pin = generator.choice(["D", "CLK"])
-        levels[pin] = generator.choice([level for level in "01x" if level != levels[pin]])
-        steps.append((levels["D"], levels["CLK"]))
+    steps = random_steps(11, "CLK", ("0", "0"))
     body = "\n".join(f"    D = 1'b{data}; CLK = 1'b{clock};\n    #1 $display(\"step{number} %b\", Q);" for number, (data, clock) in enumerate(steps))
     bench = ("`timescale 1ns / 1ps\nmodule bench;\n  reg D, CLK;\n  wire Q;\n  cimeta_dff_1 dut (.D(D), .CLK(CLK), .Q(Q));\n"
              f"  initial begin\n    D = 1'b0; CLK = 1'b0;\n    #1 CLK = 1'b1;\n    #1 CLK = 1'b0;\n    #1;\n{body}\n    $finish;\n  end\nendmodule\n")
-    seen = simulate_flop(tmp_path, bench)
+    seen, _ = simulate(tmp_path, flop_library(), bench)
     assert [seen[f"step{number}"] for number in range(len(steps))] == expected_flop(steps)
 
 
