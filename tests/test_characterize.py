@@ -377,9 +377,12 @@ def test_a_quiet_edge_cut_short_fails(tmp_path, monkeypatch):
 def test_latch_jobs_hold_sequences_and_constraint_sessions(tmp_path):
     jobs = run.jobs_for(latch(), corners.corner("tt_025C_1v80"), tmp_path)
     names = [job.folder.name for job in jobs]
-    assert names == ["session0", "session1", "setup", "hold"]
-    setup = next(job for job in jobs if job.folder.name == "setup")
-    assert [table.key for table in setup.tables] == ["setup_d_rise", "pulse_gate_0", "setup_d_fall", "pulse_gate_1"]
+    assert names == ["session0", "session1", "session2", "session3", "session4",
+                     "setup_d_rise", "hold_d_rise", "pulse", "setup_d_fall", "hold_d_fall"]
+    assert len(jobs[0].sequences) == len(latch().reached()) + len(run.sequences(latch())[1])
+    assert [len(job.sequences) for job in jobs[1:5]] == [1, 1, 1, 1]
+    pulse = next(job for job in jobs if job.folder.name == "pulse")
+    assert [table.key for table in pulse.tables] == ["pulse_gate_0", "pulse_gate_1"]
 
 
 # FLOP
@@ -416,10 +419,11 @@ def test_flop_sequences_switch_q_only_on_the_clock_rising():
 
 def test_flop_jobs_and_tables(tmp_path):
     jobs = run.jobs_for(flop(), corners.corner("tt_025C_1v80"), tmp_path)
-    assert [job.folder.name for job in jobs] == ["session0", "setup", "hold"]
-    keys = [table.key for job in jobs[1:] for table in job.tables]
-    assert keys == ["setup_d_rise", "pulse_clk_0", "pulse_clk_low_0", "setup_d_fall", "pulse_clk_1", "pulse_clk_low_1",
-                    "hold_d_fall", "hold_d_rise"]
+    assert [job.folder.name for job in jobs] == ["session0", "session1", "session2", "setup_d_rise", "hold_d_fall", "pulse",
+                                                 "setup_d_fall", "hold_d_rise"]
+    keys = [table.key for job in jobs[3:] for table in job.tables]
+    assert keys == ["setup_d_rise", "hold_d_fall", "pulse_clk_0", "pulse_clk_low_0", "pulse_clk_1", "pulse_clk_low_1",
+                    "setup_d_fall", "hold_d_rise"]
 
 
 def test_the_flop_is_characterised_by_default():

@@ -208,11 +208,10 @@ def assemble(cell, corner, jobs, build):
 
 
 # SEQUENTIAL CELLS
-# One session holds the leakage states, the quiet edges and this many switching sequences of 49 points,
-# and every further session this many more.
-SEQUENCES_PER_SESSION = 2
-# Constraint tables by session: a pulse table costs about a third of a setup or hold table.
-CONSTRAINT_SESSIONS = {"setup": "setup", "pulse": "setup", "hold": "hold"}
+# The first session holds the leakage states and the quiet edges, and every further one a switching sequence
+# of 49 points. Each setup and hold table has a session of its own, and a cell's pulse tables share one, as
+# a pulse table costs about a third of a setup table. Split so, a sequential cell's sessions run side by side.
+SEQUENCES_PER_SESSION = 1
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
@@ -300,12 +299,11 @@ def tables_for(cell):
 def sequential_jobs(cell, corner, build):
     base = build / "char" / corner.name / cell.name
     leakage, quiet, switching = sequences(cell)
-    groups = [switching[start:start + SEQUENCES_PER_SESSION] for start in range(0, len(switching), SEQUENCES_PER_SESSION)] or [[]]
-    jobs = [SequenceJob(corner, cell, base / f"session{number}", (leakage + quiet if number == 0 else []) + group)
-            for number, group in enumerate(groups)]
+    groups = [leakage + quiet] + [switching[start:start + SEQUENCES_PER_SESSION] for start in range(0, len(switching), SEQUENCES_PER_SESSION)]
+    jobs = [SequenceJob(corner, cell, base / f"session{number}", group) for number, group in enumerate(groups)]
     by_session = {}
     for table in tables_for(cell):
-        by_session.setdefault(CONSTRAINT_SESSIONS[table.race.kind], []).append(table)
+        by_session.setdefault("pulse" if table.race.kind == "pulse" else table.key, []).append(table)
     jobs += [ConstraintJob(corner, cell, base / name, tables) for name, tables in by_session.items()]
     return jobs
 
@@ -576,6 +574,8 @@ def main(argv=None):
             if not netlist.is_file():
                 raise FileNotFoundError(f"{cell.name}: no extracted netlist at {netlist}; run signoff extract first")
             work += [(job, netlist.resolve()) for job in jobs_for(cell, corner, args.build)]
+    # sequential cells first, since their sessions are the longest
+    work.sort(key=lambda pair: pair[0].cell.storage is None)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         done = list(pool.map(lambda pair: run(*pair), work))
 
