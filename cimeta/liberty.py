@@ -23,11 +23,16 @@ TEMPLATES = {
     "constraint": ("lu_table_template", ("related_pin_transition", "constrained_pin_transition")),
 }
 STORAGE = ("ff", "latch")
+# Statetable symbols: an input's level or edge, a node's present level, and its next level (N keeps it).
+INPUT_SYMBOLS = ("L", "H", "R", "F", "~R", "~F", "-")
+NODE_SYMBOLS = ("L", "H", "-")
+NEXT_SYMBOLS = ("L", "H", "N", "X")
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 CORNER = re.compile(r"(\w+?)_(n?\d+)C_(\d+v\d+)")
 PIN_NUMBERS = ("capacitance", "max_capacitance", "max_transition")
+PIN_TEXTS = ("function", "state_function", "internal_node")
 
 
 # DATA MODEL (ns, pF, pJ, nW, V)
@@ -77,6 +82,8 @@ class Pin:
     related_power_pin: str = "VPWR"
     related_ground_pin: str = "VGND"
     clock: bool | None = None
+    state_function: str | None = None   # an output's value over a statetable's internal nodes
+    internal_node: str | None = None    # the statetable node that an internal pin shows
 
 
 @dataclass
@@ -94,6 +101,14 @@ class Storage:
 
 
 @dataclass
+class Statetable:
+    inputs: tuple           # input pins, in the order of each row's first field
+    nodes: tuple            # internal nodes, in the order of its second and third fields
+    rows: list              # (input symbols, present node symbols, next node symbols), each a tuple
+    kind: str = "statetable"
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -102,7 +117,7 @@ class Cell:
     leakage: list[tuple] = field(default_factory=list)     # (when, nW)
     cell_leakage_power: float | None = None
     attributes: dict = field(default_factory=dict)
-    storage: list[Storage] = field(default_factory=list)
+    storage: list[Storage | Statetable] = field(default_factory=list)
 
 
 @dataclass
@@ -162,6 +177,29 @@ def evaluate(function, levels):
     if result not in (True, False):
         raise ValueError(f"function {function!r} does not reduce to a constant: {result}")
     return int(bool(result))
+
+
+# STATETABLES
+def input_matches(symbol, before, after):
+    return {"L": after == 0, "H": after == 1, "R": (before, after) == (0, 1), "F": (before, after) == (1, 0),
+            "~R": (before, after) != (0, 1), "~F": (before, after) != (1, 0), "-": True}[symbol]
+
+
+def next_nodes(table, before, after, present):
+    """{node: 0, 1 or None where the row gives X} once the inputs have moved from before to after, by the first
+    row that matches; an error where none does."""
+    for inputs, nodes, following in table.rows:
+        if all(input_matches(symbol, before[name], after[name]) for symbol, name in zip(inputs, table.inputs)) and \
+                all(symbol == "-" or present[name] == (symbol == "H") for symbol, name in zip(nodes, table.nodes)):
+            return {name: present[name] if symbol == "N" else None if symbol == "X" else int(symbol == "H")
+                    for symbol, name in zip(following, table.nodes)}
+    state = ", ".join([f"{name} {before[name]} to {after[name]}" for name in table.inputs]
+                      + [f"{name} {present[name]}" for name in table.nodes])
+    raise ValueError(f"statetable ({' '.join(table.inputs)}) has no row for {state}")
+
+
+def row_text(row):
+    return " : ".join(" ".join(field) for field in row)
 
 
 # WRITER
@@ -320,6 +358,9 @@ def write_cell(out, cell):
         out.attribute("value", number(value))
         out.close()
     for storage in cell.storage:
+        if isinstance(storage, Statetable):
+            write_statetable(out, storage)
+            continue
         out.open(storage.kind, *(name(state) for state in storage.names))
         for key, value in storage.attributes.items():
             out.attribute(key, quote(value))
@@ -339,8 +380,9 @@ def write_cell(out, cell):
         for key in PIN_NUMBERS:
             if getattr(pin, key) is not None:
                 out.attribute(key, number(getattr(pin, key)))
-        if pin.function is not None:
-            out.attribute("function", quote(pin.function))
+        for key in PIN_TEXTS:
+            if getattr(pin, key) is not None:
+                out.attribute(key, quote(getattr(pin, key)))
         out.attribute("related_power_pin", name(pin.related_power_pin))
         out.attribute("related_ground_pin", name(pin.related_ground_pin))
         for arc in pin.timing:
@@ -366,6 +408,14 @@ def write_cell(out, cell):
                     out.table(key, getattr(power, key), "energy")
             out.close()
         out.close()
+    out.close()
+
+
+def write_statetable(out, table):
+    out.open("statetable", quote(" ".join(table.inputs)), quote(" ".join(table.nodes)))
+    indent = "  " * out.depth
+    joiner = ", \\\n" + indent + " " * len('table : "')
+    out.lines.append(f'{indent}table : "{joiner.join(row_text(row) for row in table.rows)}" ;')
     out.close()
 
 
@@ -523,11 +573,39 @@ def read_cell(group, known):
             if len(names) != 2:
                 storage.fail(f"names {len(names)} states, where a {kind} group names the stored value and its complement")
             cell.storage.append(Storage(kind, names, {key: text_of(value) for key, value in storage.attributes()}))
+    for table in group.groups("statetable"):
+        cell.storage.append(read_statetable(table))
     for pg_pin in group.groups("pg_pin"):
         cell.pg_pins.append(PgPin(pg_pin.name, pg_pin.text("pg_type"), pg_pin.text("voltage_name")))
     for pin in group.groups("pin"):
         cell.pins.append(read_pin(pin, known))
     return cell
+
+
+def read_statetable(group):
+    """A statetable group, every row checked against its node lists and Liberty's symbols."""
+    args = [text_of(arg).split() for arg in group.group.args]
+    if len(args) != 2 or not all(args):
+        group.fail(f"names {len(args)} lists of nodes, where a statetable names its inputs and its internal nodes")
+    inputs, nodes = args
+    text = group.text("table")
+    if text is None:
+        group.fail("no table")
+    rows = []
+    for number, row in enumerate(text.split(","), 1):
+        fields = [part.split() for part in row.split(":")]
+        if len(fields) != 3:
+            group.fail(f"row {number} {row.strip()!r} has {len(fields)} fields, where a row has inputs : nodes : next nodes")
+        for values, names, symbols, what in ((fields[0], inputs, INPUT_SYMBOLS, "input"),
+                                             (fields[1], nodes, NODE_SYMBOLS, "node"),
+                                             (fields[2], nodes, NEXT_SYMBOLS, "next node")):
+            if len(values) != len(names):
+                group.fail(f"row {number} {row.strip()!r} gives {len(values)} {what} values for {len(names)} {what}s")
+            for value in values:
+                if value not in symbols:
+                    group.fail(f"row {number} {row.strip()!r}: {value!r} is not a {what} value ({' '.join(symbols)})")
+        rows.append(tuple(tuple(values) for values in fields))
+    return Statetable(tuple(inputs), tuple(nodes), rows)
 
 
 def attribute_value(value):
@@ -547,7 +625,8 @@ def read_pin(group, known):
     pin = Pin(group.name, group.text("direction"))
     for key in PIN_NUMBERS:
         setattr(pin, key, group.number(key))
-    pin.function = group.text("function")
+    for key in PIN_TEXTS:
+        setattr(pin, key, group.text(key))
     pin.related_power_pin = group.text("related_power_pin", "VPWR")
     pin.related_ground_pin = group.text("related_ground_pin", "VGND")
     clock = group.text("clock")

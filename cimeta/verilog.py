@@ -87,7 +87,7 @@ def merged(rows, columns):
     return rows
 
 
-def storage_udp(cell, storage, inputs):
+def storage_udp(cell, storage, inputs, notifier=True):
     """A sequential UDP for a latch or ff group: a row for every edge of every input, over every level of the
     others and of the stored value, that settles the next value; a notifier edge makes it x."""
     if storage.kind not in STORAGE_KEYS:
@@ -97,6 +97,7 @@ def storage_udp(cell, storage, inputs):
             raise ValueError(f"{cell.name}: the {storage.kind} group has no {key}")
     text = " ".join(storage.attributes[key] for key in STORAGE_KEYS[storage.kind])
     names = [name for name in inputs if re.search(rf"\b{re.escape(name)}\b", text)]
+    checked = ("?",) if notifier else ()
     rows = []
     for position, name in enumerate(names):
         for before, after in ((a, b) for a in LEVELS for b in LEVELS if a != b):
@@ -108,25 +109,62 @@ def storage_udp(cell, storage, inputs):
                 levels[name] = after
                 following = [next_value(storage, earlier, levels, state) for state in LEVELS]
                 if following == list(LEVELS):
-                    rows.append((*columns, "?", "?", "-"))
+                    rows.append((*columns, *checked, "?", "-"))
                 elif len(set(following)) == 1 and following[0] != "x":
-                    rows.append((*columns, "?", "?", following[0]))
+                    rows.append((*columns, *checked, "?", following[0]))
                 else:
-                    rows += [(*columns, "?", state, value) for state, value in zip(LEVELS, following) if value != "x"]
+                    rows += [(*columns, *checked, state, value) for state, value in zip(LEVELS, following) if value != "x"]
     rows = merged(rows, range(len(names)))
-    rows.append(tuple(["?"] * len(names) + ["*", "?", "x"]))
+    if notifier:
+        rows.append(tuple(["?"] * len(names) + ["*", "?", "x"]))
     state = storage.names[0]
-    heading = (*names, "notifier", state, "next")
+    ports = [*names, "notifier"] if notifier else names
+    heading = (*ports, state, "next")
     widths = [max(len(word) for word in column) for column in zip(heading, *rows)]
 
     def line(words, start):
         cells = [word.ljust(width) for word, width in zip(words, widths)]
         return f"{start}{' '.join(cells[:-2])} : {cells[-2]} : {cells[-1].rstrip()}"
 
-    lines = [f"primitive {cell.name}_udp_{state} ({state}, {', '.join(names)}, notifier);",
-             f"  output {state};", f"  input {', '.join(names)}, notifier;", f"  reg {state};", "  table",
+    lines = [f"primitive {cell.name}_udp_{state} ({state}, {', '.join(ports)});",
+             f"  output {state};", f"  input {', '.join(ports)};", f"  reg {state};", "  table",
              line(heading, "  // "), *(line(row, "     ") + " ;" for row in rows), "  endtable", "endprimitive"]
     return names, lines
+
+
+def chain_stages(cell, table):
+    """An ff group for each node of a statetable of flops on one clock: where the clock input rises (or falls),
+    a node takes an input or another node, and otherwise it keeps its value. Any other statetable is refused."""
+    inputs, nodes = table.inputs, table.nodes
+    cases = []
+    for before in itertools.product((0, 1), repeat=len(inputs)):
+        # no input moves, or one does
+        for moved in [None, *inputs]:
+            after = {name: level ^ (name == moved) for name, level in zip(inputs, before)}
+            for present in itertools.product((0, 1), repeat=len(nodes)):
+                present = dict(zip(nodes, present))
+                try:
+                    following = liberty.next_nodes(table, dict(zip(inputs, before)), after, present)
+                except ValueError as error:
+                    raise ValueError(f"{cell.name}: cannot map the statetable: {error}") from None
+                cases.append((dict(zip(inputs, before)), after, present, following))
+
+    stages = []
+    for node in nodes:
+        found = []
+        for clock, level in itertools.product(inputs, (1, 0)):
+            for source in [*inputs, *nodes]:
+                if source in (clock, node):
+                    continue
+                if all(following[node] == ((after | present)[source] if (before[clock], after[clock]) == (1 - level, level)
+                                           else present[node]) for before, after, present, following in cases):
+                    found.append(liberty.Storage("ff", (node, f"{node}_N"),
+                                                 {"clocked_on": clock if level else f"!{clock}", "next_state": source}))
+        if len(found) != 1:
+            raise ValueError(f"{cell.name}: cannot map statetable node {node}, which is "
+                             f"{'no' if not found else 'more than one'} flop on one clock edge")
+        stages += found
+    return stages
 
 
 def udp(cell, pin, inputs):
@@ -199,7 +237,7 @@ def checks(cell, pins, transition):
 
 def module(cell, point):
     supplies = {pg_pin.name for pg_pin in cell.pg_pins}
-    pins = [pin for pin in cell.pins if pin.name not in supplies]
+    pins = [pin for pin in cell.pins if pin.name not in supplies and pin.direction != "internal"]
     lines = ["`celldefine"]
     if not pins or cell.attributes.get("is_filler") or cell.attributes.get("is_tap"):
         return lines + [f"module {cell.name} ();", *SUPPLY_LINES, "endmodule", "`endcelldefine"]
@@ -211,21 +249,27 @@ def module(cell, point):
     timing_checks, delayed = checks(cell, pins, point[0])
 
     # STORAGE
-    udps = []
+    udps, registers = [], []
     if cell.storage:
         if len(cell.storage) > 1:
             raise ValueError(f"{cell.name}: cannot map {len(cell.storage)} storage groups")
         storage = cell.storage[0]
-        state, complement = storage.names
-        names, table = storage_udp(cell, storage, inputs)
-        udps += table + [""]
-        used = any(re.search(rf"\b{re.escape(complement)}\b", pin.function or "") for pin in outputs)
-        lines += ["", "  reg notifier;", f"  wire {', '.join([state] + [complement] * used + [f'{name}_delayed' for name in delayed])};"]
-        lines.append(f"  {cell.name}_udp_{state} {state.lower()}0 ({state}, "
-                     f"{', '.join(f'{name}_delayed' if name in delayed else name for name in names)}, notifier);")
-        if used:
-            lines.append(f"  not ({complement}, {state});")
-        inputs = inputs + [state] + [complement] * used
+        registers = chain_stages(cell, storage) if isinstance(storage, liberty.Statetable) else [storage]
+        states = [register.names[0] for register in registers]
+        wires, instances = [], []
+        for number, register in enumerate(registers):
+            state, complement = register.names
+            # A timing violation makes the first stage unknown, and a later stage takes that at the next clock edge.
+            names, table = storage_udp(cell, register, inputs + states, notifier=number == 0)
+            udps += table + [""]
+            used = any(re.search(rf"\b{re.escape(complement)}\b", pin.function or "") for pin in outputs)
+            wires += [state] + [complement] * used
+            connections = [f"{name}_delayed" if name in delayed else name for name in names] + ["notifier"] * (number == 0)
+            instances.append(f"  {cell.name}_udp_{state} {state.lower()}0 ({state}, {', '.join(connections)});")
+            if used:
+                instances.append(f"  not ({complement}, {state});")
+        lines += ["", "  reg notifier;", f"  wire {', '.join(wires + [f'{name}_delayed' for name in delayed])};", *instances]
+        inputs = inputs + wires
     elif timing_checks:
         lines += ["", "  reg notifier;"]
 
@@ -248,8 +292,10 @@ def module(cell, point):
                 paths.append(f"    ({arc.related_pin} => {pin.name}) = ({rise:.4f}, {fall:.4f});")
             else:
                 edge = "posedge" if arc.timing_type == "rising_edge" else "negedge"
-                data = [name for name in re.findall(r"\w+", cell.storage[0].attributes.get("data_in", cell.storage[0].attributes.get("next_state", "")))
-                        if name in inputs] if cell.storage else []
+                # the data source is what the register that the output shows takes in: D for a flop, IQ1 for the synchroniser's Q
+                shown = [register for register in registers if re.search(rf"\b{re.escape(register.names[0])}\b", pin.function or "")]
+                data = [name for name in re.findall(r"\w+", shown[0].attributes.get("data_in", shown[0].attributes.get("next_state", "")))
+                        if name in inputs] if len(shown) == 1 else []
                 target = f"({pin.name} +: {data[0]})" if len(data) == 1 else pin.name
                 paths.append(f"    ({edge} {arc.related_pin} => {target}) = ({rise:.4f}, {fall:.4f});")
     if paths or timing_checks:

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cimeta import kit
+from cimeta import kit, liberty
 from cimeta.characterize import cells, corners, decks, run
 
 CASES = Path(__file__).parent / "cases"
@@ -423,7 +423,7 @@ def test_flop_jobs_and_tables(tmp_path):
 
 
 def test_the_flop_is_characterised_by_default():
-    assert list(cells.FUNCTIONS)[-1] == "cimeta_dff_1" and "cimeta_dff_1" in cells.SEQUENTIAL
+    assert "cimeta_dff_1" in cells.FUNCTIONS and "cimeta_dff_1" in cells.SEQUENTIAL
     assert flop().storage.attributes() == {"clocked_on": "CLK", "next_state": "D"}
 
 
@@ -449,3 +449,123 @@ def test_constraint_timing_types_name_the_closing_edge(kind, closing, timing_typ
 def test_a_constraint_of_an_unknown_kind_or_edge_fails(kind, closing):
     with pytest.raises(ValueError, match=f"no constraint timing_type for a {kind} race closed by a {closing} edge"):
         run.constraint_type(kind, closing)
+
+
+# SYNCHRONISER
+def sync():
+    return cells.schematic("cimeta_sync2_1")
+
+
+@pytest.mark.parametrize("before, after, stored, expected", [
+    ({"D": 1, "CLK": 0}, {"D": 1, "CLK": 1}, (0, 1), (1, 0)),       # the rising clock shifts D in
+    ({"D": 0, "CLK": 0}, {"D": 0, "CLK": 1}, (1, 0), (0, 1)),
+    ({"D": 1, "CLK": 1}, {"D": 1, "CLK": 0}, (1, 0), (1, 0)),       # the falling clock keeps both stages
+    ({"D": 0, "CLK": 0}, {"D": 1, "CLK": 0}, (0, 1), (0, 1)),       # D moves nothing
+    ({"D": 1, "CLK": 0}, {"D": 1, "CLK": 0}, None, (None, None)),   # an operating point settles neither stage
+    ({"D": 1, "CLK": 0}, {"D": 1, "CLK": 1}, None, (1, None)),      # one rise leaves the second unknown
+    ({"D": 0, "CLK": 0}, {"D": 0, "CLK": 1}, (1, None), (0, 1)),
+])
+def test_sync_shifts_d_through_both_stages_where_the_clock_rises(before, after, stored, expected):
+    assert sync().storage.next(before, after, stored) == expected
+
+
+@pytest.mark.parametrize("stored, known", [(None, False), ((1, None), False), ((None, 0), False), ((0, 1), True), (0, True), (1, True)])
+def test_a_stored_value_is_known_only_in_every_stage(stored, known):
+    assert cells.known(stored) is known
+
+
+def test_sync_reaches_sixteen_states_after_two_clock_rises():
+    cell = sync()
+    reached = cell.reached()
+    assert len(reached) == 16 and all(cells.known(stored) for _, stored in reached)
+    # D at 1 for the first rise, then at 0 for the second, then the clock falls
+    assert reached[(0, 0), (0, 1)] == [(1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (0, 0)]
+    for (vector, stored), path in reached.items():
+        rises = sum(path[step][1] > path[step - 1][1] for step in range(1, len(path)))
+        assert rises == 2, (vector, stored, path)
+
+
+def test_sync_value_needs_both_stages():
+    cell = sync()
+    assert cell.value("Q", {"D": 1, "CLK": 0}, (1, 0)) == 0 and cell.value("Q", {"D": 0, "CLK": 0}, (0, 1)) == 1
+    with pytest.raises(ValueError, match=r"stored value \(1, None\) is not known in every stage"):
+        cell.value("Q", {"D": 1, "CLK": 0}, (1, None))
+
+
+def test_sync_statetable_enumerates_every_level_of_d_and_the_first_stage():
+    assert sync().storage.rows() == [
+        (("R", "L"), ("L", "-"), ("L", "L")), (("R", "L"), ("H", "-"), ("L", "H")),
+        (("R", "H"), ("L", "-"), ("H", "L")), (("R", "H"), ("H", "-"), ("H", "H")),
+        (("~R", "-"), ("-", "-"), ("N", "N"))]
+
+
+def test_sync_statetable_agrees_with_the_stored_values_over_every_state_and_edge():
+    storage = sync().storage
+    table = liberty.Statetable(storage.inputs, storage.states, storage.rows())
+    checked = 0
+    for vector in [(0, 0), (0, 1), (1, 0), (1, 1)]:
+        before = dict(zip(["D", "CLK"], vector))
+        for moved in [None, "D", "CLK"]:
+            after = {pin: level ^ (pin == moved) for pin, level in before.items()}
+            for stored in [(0, 0), (0, 1), (1, 0), (1, 1)]:
+                found = liberty.next_nodes(table, before, after, dict(zip(storage.states, stored)))
+                assert tuple(found[node] for node in storage.states) == storage.next(before, after, stored)
+                checked += 1
+    assert checked == 48
+
+
+def test_a_chain_whose_data_is_an_expression_has_no_statetable():
+    with pytest.raises(ValueError, match="a statetable row can't give '!D'"):
+        cells.Chain(clocked_on="CLK", next_state="!D").rows()
+
+
+def test_sync_runs_wait_after_the_second_clock_rise():
+    cell = sync()
+    path = [(1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (0, 0)]
+    assert decks.known_step(cell, path) == 4
+    edges = decks.edges_of(cell, path)
+    wait = decks.FIRST_WAIT["cimeta_sync2_1"]
+    assert [start for start, _, _ in edges["CLK"]] == pytest.approx(
+        [decks.START, decks.START + 2 * decks.SPACING, decks.START + 3 * decks.SPACING, decks.START + 4 * decks.SPACING + wait])
+    assert decks.Sequence(path, (0, 1)).measured_start(cell) == pytest.approx(decks.START + 4 * decks.SPACING + wait)
+    # a flop run still waits after its first step, and a latch run, whose operating point may settle it, never
+    assert decks.known_step(flop(), [(1, 0), (1, 1), (0, 1), (0, 0)]) == 1
+    assert decks.known_step(latch(), [(0, 1), (0, 0), (1, 0)]) == 0
+
+
+def test_sync_sequences_switch_q_only_where_the_clock_rises_across_unequal_stages():
+    leakage, quiet, switching = run.sequences(sync())
+    assert len(leakage) == 16 and len(quiet) == 28
+    arcs = [(sequence.pin, sequence.path[-1], sequence.stored, sequence.final_high) for sequence in switching]
+    assert sorted(arcs) == [("CLK", (0, 1), (0, 1), False), ("CLK", (0, 1), (1, 0), True),
+                            ("CLK", (1, 1), (0, 1), False), ("CLK", (1, 1), (1, 0), True)]
+
+
+def test_sync_jobs_and_tables(tmp_path):
+    jobs = run.jobs_for(sync(), corners.corner("tt_025C_1v80"), tmp_path)
+    assert [job.folder.name for job in jobs] == ["session0", "session1", "setup", "hold"]
+    keys = [table.key for job in jobs[2:] for table in job.tables]
+    assert keys == ["setup_d_rise_mid", "pulse_clk_0_mid", "pulse_clk_low_0_mid", "setup_d_fall_mid", "pulse_clk_1_mid",
+                    "pulse_clk_low_1_mid", "pulse_clk_0", "pulse_clk_low_0", "pulse_clk_1", "pulse_clk_low_1",
+                    "hold_d_fall_mid", "hold_d_rise_mid"]
+
+
+def test_a_netlist_without_the_observed_net_is_refused(tmp_path):
+    hold = next(job for job in run.jobs_for(sync(), corners.corner("tt_025C_1v80"), tmp_path) if job.folder.name == "hold")
+    netlist = CASES / "characterize" / "sync_without_mid.spice"
+    with pytest.raises(ValueError, match=r"sync_without_mid.spice: no net mid, which the hold of D fall to CLK rise is observed on"):
+        hold.deck(netlist)
+    assert "v(xdut.mid)" in hold.deck(CASES / "characterize" / "sync_with_mid.spice")
+
+
+@pytest.mark.parametrize("entries, expected", [
+    ([("!D&!CLK&!Q", 1.0), ("D&!CLK&!Q", 2.0), ("!D&!CLK&!Q", 3.0)], [("!D&!CLK&!Q", 2.0), ("D&!CLK&!Q", 2.0)]),
+    ([("!D&!CLK&!Q", 3.0), ("D&!CLK&!Q", 2.0), ("!D&!CLK&!Q", 1.0)], [("!D&!CLK&!Q", 2.0), ("D&!CLK&!Q", 2.0)]),
+    ([("!D&CLK&Q", 0.7)], [("!D&CLK&Q", 0.7)]),
+])
+def test_states_that_share_a_when_take_the_mean_of_their_leakage(entries, expected):
+    assert run.shared_whens(entries) == expected
+
+
+def test_the_sync_is_characterised_by_default():
+    assert "cimeta_sync2_1" in cells.FUNCTIONS and cells.SEQUENTIAL["cimeta_sync2_1"].kind == "statetable"

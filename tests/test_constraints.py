@@ -305,3 +305,66 @@ def test_a_hold_that_stores_takes_more_trials_off_the_first_row_and_column():
     storing = constraints.warm_start(Table("hold_d_fall", FLOP_HOLD, [0.01, 0.25], [0.01, 0.25]), (1, 1))
     keeping = constraints.warm_start(Table("hold_d_fall", HOLD, [0.01, 0.25], [0.01, 0.25]), (1, 1))
     assert (storing[2], keeping[2]) == (constraints.STORING_HOLD_STEPS, constraints.NEAR_STEPS)
+
+
+# SYNCHRONISER
+def sync():
+    return cells.schematic("cimeta_sync2_1")
+
+
+def stored_after(cell, path):
+    stored = None
+    for step in range(len(path)):
+        before = dict(zip(cell.inputs, path[max(step - 1, 0)]))
+        stored = cell.storage.next(before, dict(zip(cell.inputs, path[step])), stored)
+    return stored
+
+
+def test_sync_races_time_the_data_on_mid_and_pulse_the_clock_for_each_stage():
+    cell = sync()
+    races = constraints.chain_races(cell, "Q")
+    assert len(races) == 12
+    on_mid = [race for race in races if race.observed == "xdut.mid"]
+    on_q = [race for race in races if race.observed == "Q"]
+    assert sorted((race.kind, race.edge) for race in on_mid) == sorted(
+        [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")] + [("pulse", "rise"), ("pulse", "fall")] * 2)
+    assert sorted((race.kind, race.edge, race.old) for race in on_q) == [
+        ("pulse", "fall", 0), ("pulse", "fall", 1), ("pulse", "rise", 0), ("pulse", "rise", 1)]
+    # the first stage starts at the old level with the second holding the same; the second starts at the old
+    # level behind a first stage that already holds the new one, fed by D at that level
+    for race in on_mid:
+        assert stored_after(cell, race.path) == (race.old, race.old), race.name
+    for race in on_q:
+        assert stored_after(cell, race.path) == (race.new, race.old) and race.path[-1][0] == race.new, race.name
+
+
+@pytest.mark.parametrize("kind, edge, old", [("setup", "rise", 0), ("hold", "fall", 0), ("pulse", "rise", 1), ("pulse", "fall", 0)])
+def test_each_sync_race_moves_only_its_observed_stage(kind, edge, old):
+    cell = sync()
+    for race in constraints.chain_races(cell, "Q"):
+        if (race.kind, race.edge, race.old) != (kind, edge, old):
+            continue
+        stored = stored_after(cell, race.path)
+        levels = dict(zip(cell.inputs, race.path[-1]))
+        # every race that stores ends with a clock rise, and a setup's data moves to its new level before it
+        if race.kind == "setup":
+            levels[race.pin] = 1 - levels[race.pin]
+        stored = cell.storage.next(dict(levels, CLK=0), dict(levels, CLK=1), stored)
+        stage = 0 if race.observed == "xdut.mid" else 1
+        expected = [race.old, race.old] if stage == 0 else [race.new, race.old]
+        expected[stage] = race.new
+        assert list(stored) == expected, race.name
+
+
+def test_sync_setup_deck_reads_mid():
+    cell = sync()
+    race = next(race for race in constraints.chain_races(cell, "Q") if race.kind == "setup")
+    text = constraints.constraint_deck(cell, corners.corner("tt_025C_1v80"), Path("x.spice"), [Table("setup_d_rise_mid", race, [0.01], [0.01])], 0.00025)
+    assert "let last = v(xdut.mid)[length(time) - 1]" in text and "v(Q)" not in text.split(".control", 1)[1]
+
+
+def test_chain_races_need_a_net_for_every_stage_but_the_last(monkeypatch):
+    cell = sync()
+    monkeypatch.setattr(cell, "storage", cells.Chain(clocked_on="CLK", next_state="D", nets=()))
+    with pytest.raises(ValueError, match="cimeta_sync2_1: 0 nets for the 1 stages before the last"):
+        constraints.chain_races(cell, "Q")

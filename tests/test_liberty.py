@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from cimeta import kit
-from cimeta.liberty import Cell, Library, PgPin, Pin, Power, Storage, Table, Timing, read, write
+from cimeta.liberty import Cell, Library, PgPin, Pin, Power, Statetable, Storage, Table, Timing, next_nodes, read, write
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -401,3 +401,117 @@ def test_opensta_reads_the_flop_without_warning(flop_written, tmp_path):
     output = result.stdout + result.stderr
     assert "cells 1" in output
     assert "Warning" not in output and "Error" not in output
+
+
+# SYNCHRONISER
+SYNC_ROWS = [(("R", "L"), ("L", "-"), ("L", "L")), (("R", "L"), ("H", "-"), ("L", "H")),
+             (("R", "H"), ("L", "-"), ("H", "L")), (("R", "H"), ("H", "-"), ("H", "H")),
+             (("~R", "-"), ("-", "-"), ("N", "N"))]
+
+
+def sync_library():
+    delay = Table([0.01, 0.5], [0.0005, 0.05], [[0.3, 0.32], [0.35, 0.4]])
+    setup = Timing("CLK", None, "setup_rising", rise_constraint=constraint(0.09, 0.1, 0.2, 0.05, 0.06, 0.16, -0.05, -0.04, 0.07),
+                   fall_constraint=constraint(0.12, 0.13, 0.25, 0.08, 0.09, 0.2, -0.02, -0.01, 0.1))
+    hold = Timing("CLK", None, "hold_rising", rise_constraint=constraint(-0.04, -0.1, -0.2, 0.0, -0.05, -0.15, 0.1, 0.05, -0.06),
+                  fall_constraint=constraint(-0.06, -0.12, -0.22, -0.02, -0.07, -0.17, 0.08, 0.03, -0.08))
+    sync = Cell(
+        "cimeta_sync2_1", 51.1488,
+        pins=[
+            Pin("D", "input", capacitance=0.0017, max_transition=1.0, timing=[setup, hold]),
+            Pin("CLK", "input", capacitance=0.0036, max_transition=1.0, clock=True),
+            Pin("Q", "output", function="IQ2", state_function="IQ2", max_capacitance=0.0475, timing=[
+                Timing("CLK", "non_unate", "rising_edge", cell_rise=delay, cell_fall=delay, rise_transition=delay, fall_transition=delay),
+            ]),
+            Pin("IQ1", "internal", internal_node="IQ1"),
+            Pin("IQ2", "internal", internal_node="IQ2"),
+        ],
+        pg_pins=SUPPLIES, leakage=[("!D&!CLK&!Q", 1.6), ("D&CLK&Q", 2.2)], cell_leakage_power=1.9,
+        storage=[Statetable(("CLK", "D"), ("IQ1", "IQ2"), list(SYNC_ROWS))],
+    )
+    return Library("cimeta_tt_025C_1v80", "tt", 1.8, 25, [sync])
+
+
+@pytest.fixture
+def sync_written(tmp_path):
+    path = tmp_path / "sync.lib"
+    write(sync_library(), path)
+    return path
+
+
+def test_sync_statetable_round_trip(sync_written, tmp_path):
+    text = sync_written.read_text()
+    assert ('    statetable ("CLK D", "IQ1 IQ2") {\n      table : "R L : L - : L L, \\\n'
+            '               R L : H - : L H, \\\n') in text
+    assert '~R - : - - : N N" ;\n    }' in text
+    assert 'function : "IQ2" ;\n      state_function : "IQ2" ;' in text
+    assert 'pin (IQ1) {\n      direction : internal ;\n      internal_node : "IQ1" ;' in text
+    assert read(sync_written) == sync_library()
+    again = tmp_path / "again.lib"
+    write(read(sync_written), again)
+    assert again.read_text() == text
+
+
+@pytest.mark.parametrize("before, after, present, expected", [
+    ({"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}, {"IQ1": 0, "IQ2": 1}, {"IQ1": 1, "IQ2": 0}),    # the rise shifts
+    ({"CLK": 0, "D": 0}, {"CLK": 1, "D": 0}, {"IQ1": 1, "IQ2": 0}, {"IQ1": 0, "IQ2": 1}),
+    ({"CLK": 1, "D": 1}, {"CLK": 0, "D": 1}, {"IQ1": 1, "IQ2": 0}, {"IQ1": 1, "IQ2": 0}),    # the fall keeps
+    ({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"IQ1": 0, "IQ2": 1}, {"IQ1": 0, "IQ2": 1}),    # and so does D
+])
+def test_statetable_rows_give_the_next_nodes(before, after, present, expected):
+    assert next_nodes(Statetable(("CLK", "D"), ("IQ1", "IQ2"), list(SYNC_ROWS)), before, after, present) == expected
+
+
+def test_the_first_matching_row_decides_and_x_is_unknown():
+    table = Statetable(("CLK",), ("IQ",), [(("R",), ("-",), ("X",)), (("-",), ("-",), ("H",))])
+    assert next_nodes(table, {"CLK": 0}, {"CLK": 1}, {"IQ": 0}) == {"IQ": None}
+    assert next_nodes(table, {"CLK": 1}, {"CLK": 0}, {"IQ": 0}) == {"IQ": 1}
+
+
+def test_a_state_that_no_row_matches_fails():
+    table = Statetable(("CLK", "D"), ("IQ1", "IQ2"), SYNC_ROWS[:-1])
+    with pytest.raises(ValueError, match=r"statetable \(CLK D\) has no row for CLK 1 to 0, D 1 to 1, IQ1 0, IQ2 1"):
+        next_nodes(table, {"CLK": 1, "D": 1}, {"CLK": 0, "D": 1}, {"IQ1": 0, "IQ2": 1})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("R L : L - : L L", "R L : L - : L", r"row 1 'R L : L - : L' gives 1 next node values for 2 next nodes"),
+    ("R H : L - : H L", "R Q : L - : H L", r"row 3 'R Q : L - : H L': 'Q' is not a input value"),
+    ("R H : H - : H H", "R H : H - : H N N", r"row 4 'R H : H - : H N N' gives 3 next node values"),
+    ("R L : H - : L H", "R L : H - L H", r"row 2 'R L : H - L H' has 2 fields"),
+    ("~R - : - - : N N", "~R - : - R : N N", r"row 5 '~R - : - R : N N': 'R' is not a node value"),
+    ('("CLK D", "IQ1 IQ2")', '("CLK D IQ1 IQ2")', r"names 1 lists of nodes"),
+    ('table : "R L', 'tables : "R L', r"no table"),
+])
+def test_a_garbled_statetable_is_refused(sync_written, old, new, message):
+    garble(sync_written, old, new)
+    with pytest.raises(ValueError, match=r"cell cimeta_sync2_1, statetable CLK D.*: " + message):
+        read(sync_written)
+
+
+def test_opensta_reads_the_sync_as_a_register_without_warning(sync_written, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {sync_written}\nputs \"cells [llength [get_lib_cells */*]]\"\n"
+                      "report_lib_cell cimeta_tt_025C_1v80/cimeta_sync2_1\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert "cells 1" in output
+    assert re.search(r"CLK -> Q\s+Reg Clk to Q", output), output
+    assert "Warning" not in output and "Error" not in output
+
+
+def test_opensta_warns_on_a_statetable_row_short_of_a_next_value(sync_written, tmp_path):
+    garble(sync_written, "R L : L - : L L", "R L : L - : L")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {sync_written}\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    assert "Warning" in result.stdout + result.stderr
+
+
+def test_yosys_reads_the_sync(sync_written):
+    # Yosys builds no logic from a statetable (nor from the kit's clock gates), so it reads the cell as a black box.
+    script = (f"read_liberty -lib {sync_written}; select -assert-mod-count 1 =cimeta_sync2_1; "
+              "select -assert-count 3 =cimeta_sync2_1/D =cimeta_sync2_1/CLK =cimeta_sync2_1/Q =cimeta_sync2_1/IQ*")
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Warning" not in result.stdout + result.stderr

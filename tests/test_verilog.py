@@ -362,3 +362,149 @@ def test_flop_specify_takes_the_rising_clock_arc_and_the_constraint_entries(tmp_
     assert "$setuphold(posedge CLK, negedge D, 0.1240, -0.0610, notifier, , , CLK_delayed, D_delayed);" in text
     assert "$width(posedge CLK, 0.1170, 0, notifier);" in text and "$width(negedge CLK, 0.1350, 0, notifier);" in text
     assert "cimeta_dff_1_udp_IQ iq0 (IQ, D_delayed, CLK_delayed, notifier);" in text and "buf (Q, IQ);" in text
+
+
+# SYNCHRONISER
+SYNC_ROWS = [(("R", "L"), ("L", "-"), ("L", "L")), (("R", "L"), ("H", "-"), ("L", "H")),
+             (("R", "H"), ("L", "-"), ("H", "L")), (("R", "H"), ("H", "-"), ("H", "H")),
+             (("~R", "-"), ("-", "-"), ("N", "N"))]
+
+
+def sync_library(rows=SYNC_ROWS):
+    delay = Table(TRANSITIONS, LOADS, [[0.3 + row / 10 + column / 100 for column in range(3)] for row in range(3)])
+
+    def constraint(offset):
+        return Table([0.01, 0.25, 1.0], [0.01, 0.25, 1.0], [[offset + row / 10 + column / 100 for column in range(3)] for row in range(3)])
+
+    setup = Timing("CLK", None, "setup_rising", rise_constraint=constraint(0.093), fall_constraint=constraint(0.126))
+    hold = Timing("CLK", None, "hold_rising", rise_constraint=constraint(-0.044), fall_constraint=constraint(-0.063))
+    pulse = Timing("CLK", None, "min_pulse_width", rise_constraint=Table([0.01, 0.25, 1.0], [], [[0.119, 0.3, 0.9]]),
+                   fall_constraint=Table([0.01, 0.25, 1.0], [], [[0.137, 0.32, 0.95]]))
+    sync = Cell("cimeta_sync2_1", 51.0, pins=[
+        Pin("D", "input", timing=[setup, hold]),
+        Pin("CLK", "input", timing=[pulse], clock=True),
+        Pin("Q", "output", function="IQ2", state_function="IQ2",
+            timing=[Timing("CLK", "non_unate", "rising_edge", cell_rise=delay, cell_fall=delay)]),
+        Pin("IQ1", "internal", internal_node="IQ1"),
+        Pin("IQ2", "internal", internal_node="IQ2"),
+    ], pg_pins=SUPPLIES, storage=[liberty.Statetable(("CLK", "D"), ("IQ1", "IQ2"), list(rows))])
+    return Library("cimeta_tt_025C_1v80", "tt", 1.8, 25, [sync])
+
+
+def simulate_sync(tmp_path, bench, *flags):
+    model = tmp_path / "cimeta.v"
+    write(sync_library(), model, (0.06, 0.005))
+    path = tmp_path / "bench.v"
+    path.write_text(bench)
+    compiled = tmp_path / "bench.vvp"
+    result = subprocess.run(["iverilog", *flags, "-o", str(compiled), str(model), str(path)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
+    return dict(line.split() for line in run.stdout.splitlines() if re.fullmatch(r"\w+ [01xz]", line))
+
+
+SYNC_BENCH = """
+`timescale 1ns / 1ps
+module bench;
+  reg D, CLK;
+  wire Q;
+  cimeta_sync2_1 dut (.D(D), .CLK(CLK), .Q(Q));
+  initial begin
+    D = 1; CLK = 0;
+    #1 $display("unclocked %b", Q);
+    CLK = 1;
+    #1 $display("first_edge %b", Q);
+    CLK = 0;
+    #1 D = 0;
+    #1 $display("low_clock_holds %b", Q);
+    CLK = 1;
+    #1 $display("second_edge %b", Q);
+    D = 1;
+    #1 CLK = 0;
+    #1 $display("falling_clock_holds %b", Q);
+    CLK = 1;
+    #1 $display("third_edge %b", Q);
+    CLK = 0;
+    #1 CLK = 1;
+    #1 $display("fourth_edge %b", Q);
+    CLK = 0;
+    dut.notifier = 0;
+    #1 dut.notifier = 1;
+    #1 $display("notified %b", Q);
+    CLK = 1;
+    #1 $display("after_notice %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_sync_model_shows_d_at_q_two_clock_rises_later(tmp_path, flags):
+    seen = simulate_sync(tmp_path, SYNC_BENCH, *flags)
+    assert (seen["unclocked"], seen["first_edge"], seen["low_clock_holds"]) == ("x", "x", "x")
+    assert (seen["second_edge"], seen["falling_clock_holds"], seen["third_edge"], seen["fourth_edge"]) == ("1", "1", "0", "1")
+    # a timing violation makes the first stage unknown, which reaches Q at the next rise
+    assert (seen["notified"], seen["after_notice"]) == ("1", "x")
+
+
+def expected_sync(steps):
+    """Q after each step of (D, CLK) levels of 0, 1 and x, from 0 in both stages: each stage follows the flop
+    rule of expected_flop, the first on D and the second on the first stage's value before the edge."""
+    first, second, clock, found = "0", "0", "0", []
+
+    def take(data, stored, edge):
+        if edge == ("0", "1"):
+            return data
+        if edge in (("0", "x"), ("x", "1")) and not (data == stored and stored != "x"):
+            return "x"
+        return stored
+
+    for data, gate in steps:
+        first, second = take(data, first, (clock, gate)), take(first, second, (clock, gate))
+        clock = gate
+        found.append(second)
+    return found
+
+
+def test_sync_udps_follow_the_flop_rule_stage_by_stage_over_unknown_levels(tmp_path):
+    generator = random.Random(12)
+    steps, levels = [], {"D": "0", "CLK": "0"}
+    for _ in range(300):
+        pin = generator.choice(["D", "CLK"])
+        levels[pin] = generator.choice([level for level in "01x" if level != levels[pin]])
+        steps.append((levels["D"], levels["CLK"]))
+    body = "\n".join(f"    D = 1'b{data}; CLK = 1'b{clock};\n    #1 $display(\"step{number} %b\", Q);" for number, (data, clock) in enumerate(steps))
+    bench = ("`timescale 1ns / 1ps\nmodule bench;\n  reg D, CLK;\n  wire Q;\n  cimeta_sync2_1 dut (.D(D), .CLK(CLK), .Q(Q));\n"
+             "  initial begin\n    D = 1'b0; CLK = 1'b0;\n    #1 CLK = 1'b1;\n    #1 CLK = 1'b0;\n    #1 CLK = 1'b1;\n    #1 CLK = 1'b0;\n"
+             f"    #1;\n{body}\n    $finish;\n  end\nendmodule\n")
+    seen = simulate_sync(tmp_path, bench)
+    assert [seen[f"step{number}"] for number in range(len(steps))] == expected_sync(steps)
+
+
+def test_sync_model_holds_two_registers_and_the_constraint_entries(tmp_path):
+    model = tmp_path / "cimeta.v"
+    write(sync_library(), model, (0.06, 0.005))
+    text = model.read_text()
+    assert "module cimeta_sync2_1 (D, CLK, Q);" in text and "input IQ1" not in text
+    assert "primitive cimeta_sync2_1_udp_IQ1 (IQ1, D, CLK, notifier);" in text
+    assert "primitive cimeta_sync2_1_udp_IQ2 (IQ2, CLK, IQ1);" in text
+    assert "  wire IQ1, IQ2, CLK_delayed, D_delayed;" in text
+    assert "cimeta_sync2_1_udp_IQ1 iq10 (IQ1, D_delayed, CLK_delayed, notifier);" in text
+    assert "cimeta_sync2_1_udp_IQ2 iq20 (IQ2, CLK_delayed, IQ1);" in text and "buf (Q, IQ2);" in text
+    assert "(posedge CLK => (Q +: IQ1)) = (0.4000, 0.4000);" in text
+    assert "$setuphold(posedge CLK, posedge D, 0.0930, -0.0440, notifier, , , CLK_delayed, D_delayed);" in text
+    assert "$width(posedge CLK, 0.1190, 0, notifier);" in text and "$width(negedge CLK, 0.1370, 0, notifier);" in text
+
+
+def test_a_statetable_that_is_no_chain_of_flops_is_refused(tmp_path):
+    # the second stage takes the first stage's complement
+    rows = [(inputs, present, (following[0], "H" if present[0] == "L" else "L") if inputs[0] == "R" else following)
+            for inputs, present, following in SYNC_ROWS]
+    with pytest.raises(ValueError, match="cimeta_sync2_1: cannot map statetable node IQ2, which is no flop on one clock edge"):
+        write(sync_library(rows), tmp_path / "cimeta.v", (0.06, 0.005))
+
+
+def test_a_statetable_short_of_a_row_is_refused(tmp_path):
+    with pytest.raises(ValueError, match=r"cimeta_sync2_1: cannot map the statetable: statetable \(CLK D\) has no row for CLK 0 to 0"):
+        write(sync_library(SYNC_ROWS[:-1]), tmp_path / "cimeta.v", (0.06, 0.005))

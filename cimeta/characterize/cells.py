@@ -20,6 +20,7 @@ FUNCTIONS = {
     "cimeta_mux2_1": {"X": "(A0&!S) | (A1&S)"},
     "cimeta_latch_1": {"Q": "IQ"},
     "cimeta_dff_1": {"Q": "IQ"},
+    "cimeta_sync2_1": {"Q": "IQ2"},
 }
 
 # The mux output is not restored, so its driver also charges X through the conducting gate.
@@ -90,10 +91,66 @@ class Flop:
         return {"clocked_on": self.clocked_on, "next_state": self.next_state}
 
 
+@dataclass(frozen=True)
+class Chain:
+    """Flops in series on one clock, as a Liberty statetable: where clocked_on rises, the first stage takes
+    next_state and every later stage the value of the stage before it. The stored value is a tuple, first
+    stage first, with None for a stage whose value is unknown."""
+    clocked_on: str
+    next_state: str
+    states: tuple = ("IQ1", "IQ2")
+    nets: tuple = ("mid",)      # the schematic's nets that show every stage but the last
+    kind = "statetable"
+
+    @property
+    def clock(self):
+        return pin_names(self.clocked_on)[0]
+
+    @property
+    def data(self):
+        return pin_names(self.next_state)[0]
+
+    @property
+    def inputs(self):
+        return (self.clock, self.data)
+
+    def next(self, before, after, stored):
+        """The stored values once the inputs have moved from before to after."""
+        stored = (None,) * len(self.states) if stored is None else stored
+        if not evaluate(self.clocked_on, before) and evaluate(self.clocked_on, after):
+            return (evaluate(self.next_state, after),) + stored[:-1]
+        return stored
+
+    def levels(self, stored):
+        if not known(stored):
+            raise ValueError(f"stored value {stored} is not known in every stage")
+        return dict(zip(self.states, stored))
+
+    def rows(self):
+        """The statetable's rows. A next level can't name a node, so every level of the data and of each stage
+        that passes its value on has a row of its own; the last stage's present level is left open."""
+        for expression in (self.clocked_on, self.next_state):
+            if expression not in pin_names(expression):
+                raise ValueError(f"a statetable row can't give {expression!r}, only a pin's own level")
+        symbols = "LH"
+        found = []
+        for data, *passed in itertools.product((0, 1), repeat=len(self.states)):
+            found.append((("R", symbols[data]), tuple(symbols[level] for level in passed) + ("-",),
+                          tuple(symbols[level] for level in (data, *passed))))
+        found.append((("~R", "-"), ("-",) * len(self.states), ("N",) * len(self.states)))
+        return found
+
+
 SEQUENTIAL = {
     "cimeta_latch_1": Latch(enable="GATE", data_in="D"),
     "cimeta_dff_1": Flop(clocked_on="CLK", next_state="D"),
+    "cimeta_sync2_1": Chain(clocked_on="CLK", next_state="D"),
 }
+
+
+def known(stored):
+    """Whether a stored value is known: an int, or a tuple that holds no None."""
+    return stored is not None and (not isinstance(stored, tuple) or None not in stored)
 
 
 def pin_names(function):
@@ -107,7 +164,7 @@ class Cell:
     inputs: list
     outputs: list
     functions: dict = field(default_factory=dict)
-    storage: Latch | Flop | None = None
+    storage: Latch | Flop | Chain | None = None
 
     @property
     def drive(self):
@@ -188,7 +245,7 @@ class Cell:
                 if (after, levels) not in paths:
                     paths[after, levels] = paths[node] + [after]
                     queue.append((after, levels))
-        return {node: path for node, path in paths.items() if node[1] is not None}
+        return {node: path for node, path in paths.items() if known(node[1])}
 
     def moves(self, output):
         """(pin, edge, run of vectors ending with that edge, stored value before it, whether the output switches)

@@ -235,7 +235,7 @@ def race_slots(cell, race):
 
 def race_start(cell, race):
     """The time after which the racing edges may begin, past the edges that set the state."""
-    return decks.step_start(cell, len(race.path))
+    return decks.step_start(cell, len(race.path), race.path)
 
 
 def place_lines(cell, race, related_ramp, constrained_ramp, vdd, indent):
@@ -557,38 +557,70 @@ def latch_races(cell, output):
 
 
 # FLOP
-def flop_races(cell, output):
-    """Setup and hold of the data pin against the capturing clock edge, and the shortest high and low pulses
-    of the clock, for each level that the output can be given. Every race stores the new value, and every
-    reference delay is timed from the capturing clock edge."""
+def clock_races(cell, observed, start, data=True):
+    """Setup and hold of the data pin against the capturing clock edge (where data is set), and the shortest high
+    and low pulses of the clock, for each level that the observed node can be given. start(pin levels, old) gives
+    the run of vectors to the state before a race with old on the observed node, and the observed node's level
+    there. Every race stores the new value, and every reference delay is timed from the capturing clock edge."""
     storage = cell.storage
-    clock, data = storage.clock, storage.data
-    reached = cell.reached()
+    clock, data_pin = storage.clock, storage.data
     capturing = "rise" if evaluate(storage.clocked_on, {clock: 1}) else "fall"
     idle = int(capturing == "fall")
-
-    def path(state, stored):
-        return tuple(reached[tuple(state[pin] for pin in cell.inputs), stored])
 
     races = []
     for old in (0, 1):
         new = 1 - old
         towards, back = ("rise", "fall") if new else ("fall", "rise")
         # data at the old level, moving to the new one before the clock edge
-        state = {clock: idle, data: old}
-        races.append(Race("setup", data, towards, clock, capturing, path(state, old), output, cell.value(output, state, old), "related"))
+        if data:
+            path, level = start({clock: idle, data_pin: old}, old)
+            races.append(Race("setup", data_pin, towards, clock, capturing, path, observed, level, "related"))
         # data at the new level, moving back after the clock edge
-        state = {clock: idle, data: new}
-        stored = cell.value(output, state, old)
-        races.append(Race("hold", data, back, clock, capturing, path(state, old), output, stored, "related", stores=True))
+        path, stored = start({clock: idle, data_pin: new}, old)
+        if data:
+            races.append(Race("hold", data_pin, back, clock, capturing, path, observed, stored, "related", stores=True))
         # the capturing edge, then the clock turns back the gap later
-        races.append(Race("pulse", clock, capturing, clock, "fall" if capturing == "rise" else "rise", path(state, old),
-                          output, stored, "related"))
+        races.append(Race("pulse", clock, capturing, clock, "fall" if capturing == "rise" else "rise", path,
+                          observed, stored, "related"))
         # the clock turns away and comes back the gap later with the capturing edge
-        state = {clock: 1 - idle, data: new}
-        races.append(Race("pulse", clock, "fall" if capturing == "rise" else "rise", clock, capturing, path(state, old),
-                          output, cell.value(output, state, old), "trailing"))
+        path, level = start({clock: 1 - idle, data_pin: new}, old)
+        races.append(Race("pulse", clock, "fall" if capturing == "rise" else "rise", clock, capturing, path,
+                          observed, level, "trailing"))
     return races
 
 
-RACES = {"latch": latch_races, "ff": flop_races}
+def flop_races(cell, output):
+    reached = cell.reached()
+
+    def start(state, old):
+        return tuple(reached[tuple(state[pin] for pin in cell.inputs), old]), cell.value(output, state, old)
+
+    return clock_races(cell, output, start)
+
+
+# CHAIN OF FLOPS
+def chain_races(cell, output):
+    """The first stage's races of the flop, observed on the net after it (xdut.mid), and the clock pulses of
+    every later stage, observed on the net after that stage or on the output. Q shows the first stage's earlier
+    value at every clock edge, so it can't time the data pin. In each race only the observed stage changes:
+    the stages before it hold the new value, fed by the data pin at that level, and those after it the old one."""
+    storage = cell.storage
+    reached = cell.reached()
+    count = len(storage.states)
+    nodes = [f"xdut.{net}" for net in storage.nets] + [output]
+    if len(nodes) != count:
+        raise ValueError(f"{cell.name}: {len(storage.nets)} nets for the {count - 1} stages before the last")
+    races = []
+    for stage, observed in enumerate(nodes):
+        def start(state, old, stage=stage):
+            stored = (1 - old,) * stage + (old,) * (count - stage)
+            vector = tuple(state[pin] for pin in cell.inputs)
+            if (vector, stored) not in reached:
+                raise ValueError(f"{cell.name}: no run reaches {dict(state)} with {stored} stored")
+            return tuple(reached[vector, stored]), old
+
+        races += clock_races(cell, observed, start, data=stage == 0)
+    return races
+
+
+RACES = {"latch": latch_races, "ff": flop_races, "statetable": chain_races}

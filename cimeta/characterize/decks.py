@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from cimeta import kit
-from cimeta.characterize.cells import SUPPLIES
+from cimeta.characterize.cells import SUPPLIES, known
 
 START = 0.1e-9          # s, input edge start, after the operating point
 STEP = 1e-12            # s, tran step and largest step
@@ -122,12 +122,23 @@ LEAKAGE_HOLD = 1.5e-9   # s, a leakage state is held this long after its last ed
 LEAKAGE_MEAN = 0.2e-9   # s, and its current is the mean over the end of that
 # No operating point settles a flop's stored value, so the first edge of each of its runs stores it, and at
 # 47.5 fF and ss Q took 2.56 ns to come within 1% of its rail. The rest of the run waits this much longer.
-FIRST_WAIT = {"cimeta_dff_1": 2.7e-9}   # s
+# The synchroniser's value is known at its second clock rise, which may move Q as far, and the wait follows that.
+FIRST_WAIT = {"cimeta_dff_1": 2.7e-9, "cimeta_sync2_1": 2.7e-9}   # s
 
 
-def step_start(cell, step):
+def known_step(cell, path):
+    """The step of a run of vectors at which the stored value becomes known, 0 where the operating point settles it."""
+    stored = cell.storage.next(dict(zip(cell.inputs, path[0])), dict(zip(cell.inputs, path[0])), None)
+    for step in range(1, len(path)):
+        if known(stored):
+            return step - 1
+        stored = cell.storage.next(dict(zip(cell.inputs, path[step - 1])), dict(zip(cell.inputs, path[step])), stored)
+    return len(path) - 1
+
+
+def step_start(cell, step, path):
     """Start (s) of the edges of a run's step, 1 for the first."""
-    return START + (step - 1) * SPACING + (FIRST_WAIT.get(cell.name, 0.0) if step > 1 else 0.0)
+    return START + (step - 1) * SPACING + (FIRST_WAIT.get(cell.name, 0.0) if step > known_step(cell, path) else 0.0)
 
 
 @dataclass
@@ -143,7 +154,7 @@ class Sequence:
 
     def measured_start(self, cell):
         """Start of the measured edge (s); a leakage state has none, and this is where it would be."""
-        return step_start(cell, max(self.steps(), 1))
+        return step_start(cell, max(self.steps(), 1), self.path)
 
 
 def snap(name, corner, indent=""):
@@ -186,7 +197,7 @@ def edges_of(cell, path, measured_ramp=None):
     edges = {pin: [] for pin in cell.inputs}
     for step in range(1, len(path)):
         last = step == len(path) - 1 and measured_ramp is not None
-        start = step_start(cell, step)
+        start = step_start(cell, step, path)
         for position, pin in enumerate(cell.inputs):
             if path[step][position] != path[step - 1][position]:
                 edges[pin].append((start, measured_ramp if last else QUICK * 1e-9 / 0.6, path[step][position]))
@@ -242,7 +253,7 @@ def sequence_deck(cell, corner, netlist, sequences, slews, loads, data):
 
         # LEAKAGE
         if sequence.pin is None:
-            stop = step_start(cell, max(sequence.steps(), 1)) + QUICK * 1e-9 / 0.6 + LEAKAGE_HOLD + STEP / 2
+            stop = step_start(cell, max(sequence.steps(), 1), path) + QUICK * 1e-9 / 0.6 + LEAKAGE_HOLD + STEP / 2
             lines += [f"* leakage at {levels}",
                       *set_slots(cell, path, edges_of(cell, path), slots, vdd),
                       "reset",

@@ -13,6 +13,7 @@ import numpy as np
 from cimeta import liberty, verilog
 from cimeta.characterize import constraints, decks, measure
 from cimeta.characterize.cells import FUNCTIONS, ROOT, SLEWS, schematic
+from cimeta.characterize.corners import corner as find_corner
 from cimeta.characterize.corners import corners as all_corners
 
 VERILOG_CORNER = "tt_025C_1v80"
@@ -259,6 +260,12 @@ class ConstraintJob:
         self.data = self.folder / "data.txt"
 
     def deck(self, netlist):
+        internal = [table.race for table in self.tables if table.race.observed.startswith("xdut.")]
+        text = Path(netlist).read_text() if internal else ""
+        for race in internal:
+            net = race.observed.removeprefix("xdut.")
+            if not re.search(rf"(?<!\S){re.escape(net)}(?!\S)", text):
+                raise ValueError(f"{netlist}: no net {net}, which the {race.name} is observed on")
         return constraints.constraint_deck(self.cell, self.corner, netlist, self.tables, self.cell.loads[0])
 
     def found(self):
@@ -293,6 +300,9 @@ def tables_for(cell):
         # a pin's low pulse follows its falling edge
         if race.kind == "pulse" and race.edge == "fall":
             key = f"pulse_{race.pin}_low_{race.old}".lower()
+        # a race observed on an internal net (xdut.mid) is named after it too
+        if race.observed != output:
+            key += "_" + race.observed.split(".")[-1].lower()
         found.append(constraints.Table(key, race, list(constraints.INDEX), [] if race.kind == "pulse" else list(constraints.INDEX)))
     return found
 
@@ -427,6 +437,15 @@ def constraint_tables(cell, corner, jobs):
     return by_kind
 
 
+def shared_whens(leakage):
+    """[(when, nW)] with one entry a when, in order. States that differ only in a stage that no pin shows (the
+    synchroniser's first) share a when, which takes the mean of their figures."""
+    by_when = {}
+    for condition, value in leakage:
+        by_when.setdefault(condition, []).append(value)
+    return [(condition, sum(values) / len(values)) for condition, values in by_when.items()]
+
+
 def assemble_sequential(cell, corner, jobs, build):
     vdd = corner.vdd
     storage = cell.storage
@@ -508,9 +527,19 @@ def assemble_sequential(cell, corner, jobs, build):
         levels = dict(zip(cell.inputs, vector))
         levels.update({output: cell.value(output, levels, stored) for output in cell.outputs})
         leakage.append((when(levels), currents[vector, stored] * vdd * 1e9))
-    return liberty.Cell(cell.name, area(cell.name, build), [by_name[port] for port in cell.ports if port in by_name], pg_pins(),
-                        leakage, cell_leakage_power=sum(value for _, value in leakage) / len(leakage),
-                        storage=[liberty.Storage(storage.kind, storage.states, storage.attributes())])
+    leakage = shared_whens(leakage)
+
+    # STORAGE
+    ordered = [by_name[port] for port in cell.ports if port in by_name]
+    if storage.kind == "statetable":
+        group = liberty.Statetable(storage.inputs, storage.states, storage.rows())
+        for pin in pins:
+            pin.state_function = pin.function
+        ordered += [liberty.Pin(node, "internal", internal_node=node) for node in storage.states]
+    else:
+        group = liberty.Storage(storage.kind, storage.states, storage.attributes())
+    return liberty.Cell(cell.name, area(cell.name, build), ordered, pg_pins(),
+                        leakage, cell_leakage_power=sum(value for _, value in leakage) / len(leakage), storage=[group])
 
 
 def filler(name, build):
@@ -518,11 +547,11 @@ def filler(name, build):
                         attributes={FILLERS[name]: True, "dont_touch": True})
 
 
-def write_outputs(cells, done, build):
-    """The Liberty of every corner and the Verilog, from the finished sessions."""
+def write_outputs(cells, done, build, corners=None):
+    """The Liberty of each corner and the Verilog, from the finished sessions."""
     (build / "lib").mkdir(parents=True, exist_ok=True)
     (build / "verilog").mkdir(parents=True, exist_ok=True)
-    for corner in all_corners():
+    for corner in corners or all_corners():
         library = liberty.Library(f"cimeta_{corner.name}", corner.process, corner.vdd, corner.temp,
                                   [(assemble_sequential if cell.storage else assemble)(
                                       cell, corner, [job for job in done if job.corner == corner and job.cell is cell], build)
@@ -537,13 +566,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the logic cells on the extracted netlists and write Liberty and Verilog.")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
+                        help="a corner to run, once for each (default: every corner of the limits)")
     parser.add_argument("cells", nargs="*", default=list(FUNCTIONS))
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     cells = [schematic(name) for name in args.cells]
+    chosen = [find_corner(name) for name in args.corners] if args.corners else all_corners()
     work = []
-    for corner in all_corners():
+    for corner in chosen:
         for cell in cells:
             netlist = args.build / "extracted" / f"{cell.name}.spice"
             if not netlist.is_file():
@@ -552,8 +584,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         done = list(pool.map(lambda pair: run(*pair), work))
 
-    write_outputs(cells, done, args.build)
-    for corner in all_corners():
+    write_outputs(cells, done, args.build, chosen)
+    for corner in chosen:
         mine = [job for job in done if job.corner == corner]
         print(f"{corner.name}: {len(mine)} ngspice sessions, {sum(job.seconds for job in mine):.1f} s of ngspice")
         for cell in cells:
