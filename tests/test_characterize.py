@@ -569,3 +569,18 @@ def test_states_that_share_a_when_take_the_mean_of_their_leakage(entries, expect
 
 def test_the_sync_is_characterised_by_default():
     assert "cimeta_sync2_1" in cells.FUNCTIONS and cells.SEQUENTIAL["cimeta_sync2_1"].kind == "statetable"
+
+
+# CORNER CHOICE
+def test_a_corner_not_in_the_limits_is_refused_before_any_run():
+    with pytest.raises(ValueError, match="no corner named 'nokit_025C_1v80'"):
+        run.main(["--corner", "nokit_025C_1v80", "cimeta_inv_2"])
+
+
+@pytest.mark.parametrize("corner, verilog", [("tt_025C_1v80", True), ("ss_100C_1v60", False)])
+def test_a_chosen_corner_writes_its_own_liberty_alone(tmp_path, corner, verilog):
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "lef" / "cimeta.lef").write_text((cells.ROOT / "lef" / "cimeta.lef").read_text())
+    run.write_outputs([], [], tmp_path, [corners.corner(corner)])
+    assert sorted(path.name for path in (tmp_path / "lib").iterdir()) == [f"cimeta_{corner}.lib"]
+    assert (tmp_path / "verilog" / "cimeta.v").is_file() is verilog
