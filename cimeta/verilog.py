@@ -10,6 +10,7 @@ SUPPLY_LINES = ["  supply1 VPWR;", "  supply0 VGND;", "  supply1 VPB;", "  suppl
 CONSTANTS = {"1": "1'b1", "0": "1'b0"}
 LEVELS = "01x"
 EDGE_WORDS = {"rise": "posedge", "fall": "negedge"}
+STAGE_DELAY = 0.001     # ns, one step of the model's timescale
 CHECK_EDGES = {"rising": "posedge", "falling": "negedge"}
 
 
@@ -265,7 +266,10 @@ def module(cell, point):
             used = any(re.search(rf"\b{re.escape(complement)}\b", pin.function or "") for pin in outputs)
             wires += [state] + [complement] * used
             connections = [f"{name}_delayed" if name in delayed else name for name in names] + ["notifier"] * (number == 0)
-            instances.append(f"  {cell.name}_udp_{state} {state.lower()}0 ({state}, {', '.join(connections)});")
+            # A stage that feeds a later one updates a step after the clock edge. The later stage then takes its
+            # value from before the edge in any simulator, whatever order the stages are evaluated in.
+            delay = f" #({STAGE_DELAY:g})" if number < len(registers) - 1 else ""
+            instances.append(f"  {cell.name}_udp_{state}{delay} {state.lower()}0 ({state}, {', '.join(connections)});")
             if used:
                 instances.append(f"  not ({complement}, {state});")
         lines += ["", "  reg notifier;", f"  wire {', '.join(wires + [f'{name}_delayed' for name in delayed])};", *instances]

@@ -31,12 +31,12 @@ Rows R1 to R10 come from the review of the plan before design work, by reviewers
      - Rebuilding the flop under the latch fault makes lclayout place a changed 24-device netlist, about 21 minutes inside the fault check.
      - high
      - No netlist is placed inside a build. A fault patch carries the placement for its changed netlist, and a placement that does not match stops the build with an error naming both.
-     - ``tests/test_lcl.py``: a missing or mismatched placement stops the rebuild with an error naming both files. lclayout could not route the mux or the latch, so both are drawn by our own generators from descriptions, and the latch fault's patch carries the changed description (an NMOS alone on T2's column) with the changed schematic. Its build redraws and extracts the latch alone.
+     - ``tests/test_lcl.py``: a missing or mismatched placement stops the rebuild with an error naming both files. lclayout could not route the mux or the latch, so both are drawn by our own generators from descriptions, and the latch fault's patch carries the changed description (an NMOS alone on T2's column) with the changed schematic. Its build redraws and extracts the latch alone. In the full ``signoff run`` of 2026-12-20 the faults check applied all seven patches, latch_feedback_nmos among them, and caught each, in 63 s.
    * - R5
      - Cold 11-step bisections and full-length transients count 4,254 s of ngspice for two corners, and CI reaches about 72 minutes.
      - high
      - Warm-started bisections, transients that stop after their last crossing, one session per arc, each flop swept once per corner, and stage times printed on every CI run.
-     - ``make check`` prints each stage's elapsed time. Each logic cell and corner is characterised in a few ngspice sessions of up to four arcs each, the leakage states first, because one session takes about 7 to 11 s to load the combined models, and every session runs on one thread (``.option num_threads=1``). Each transient stops 0.3 ns after its last crossing, and every constraint bisection makes a fixed number of trials warm-started from its neighbour. The tap and fill cells are not characterised. On 2026-12-20, with the runs' edges 0.6 ns apart, ``python -m cimeta.characterize.run --workers 4`` took 24 sessions, 2919 s of ngspice and 894 s of wall time for both corners, of which the flop took 2019 s and the latch 589 s. On 2 workers that is about 25 minutes, past the plan's 20-minute share, so the share is not met yet. The synchroniser is not characterised yet.
+     - ``make check`` prints each stage's elapsed time. Each logic cell and corner is characterised in a few ngspice sessions of up to four arcs each, the leakage states first, because one session takes about 7 to 11 s to load the combined models, and every session runs on one thread (``.option num_threads=1``). Each transient stops 0.3 ns after its last crossing, and every constraint bisection makes a fixed number of trials warm-started from its neighbour. The tap and fill cells are not characterised. On 2026-12-20, with the runs' edges 0.6 ns apart and before the synchroniser, ``python -m cimeta.characterize.run --workers 2`` took 24 sessions, 2911 s of ngspice and 1598 s of wall time for both corners. With the synchroniser, ``make characterize`` on 8 workers (two of them taken by another run) took 84 sessions, 12469 s of ngspice and 1844 s of wall time, of which the synchroniser took 8849 s, the flop 2495 s and the latch 810 s. On 2 workers that is about 104 minutes by the ngspice total (not run), far past the plan's 20-minute share, so the share is not met.
    * - R6
      - Both inverters drive outputs with equal loads, repair_design gives them one size, and the routed check finds no instance of the other.
      - high
@@ -51,7 +51,7 @@ Rows R1 to R10 come from the review of the plan before design work, by reviewers
      - The synchroniser's Q shows the first stage's previous value, so no CLK to Q push-out is seen and its setup bisection has no bracket. The latch has no CLK to Q edge at GATE fall.
      - medium
      - The synchroniser's setup and hold are measured on net mid, and the latch's against GATE falling by lost value or D to Q push-out.
-     - The latch: setup and hold of D against GATE falling by fixed-count bisections inside ngspice (``cimeta/characterize/constraints.py``), a trial where Q never crosses counted as lost, with ``tests/test_constraints.py``, and signoff's arcs check on the latch at both corners, which finds the latch working at each published setup and hold and disturbed 30% short of it. The synchroniser is not built yet.
+     - The latch: setup and hold of D against GATE falling by fixed-count bisections inside ngspice (``cimeta/characterize/constraints.py``), a trial where Q never crosses counted as lost, with ``tests/test_constraints.py``, and signoff's arcs check on the latch at both corners, which finds the latch working at each published setup and hold and disturbed 30% short of it. The synchroniser's setup and hold are found on mid by the flop's 10% rule, with CLK to mid as the reference delay, and its pulse widths are the longer of those seen on mid and on Q. signoff's arcs check notes that it does not simulate them, because it judges the synchroniser on vectors of our own, so ``tests/test_sync_constraints.py`` compares them at every point of both corners with the flop's, which signoff does simulate, within 25% or the bisection's bracket (tt, 0.05 ns: setup 42.9 and 121.6 ps on mid against 43.9 and 125.9 ps on the flop's Q, from ``make characterize`` on 2026-12-20). The pending row release:tool:sync2_constraints keeps this open.
    * - R9
      - Through an open mux gate the data input charges X, so subtracting the load's CV^2 records about -15 fJ where signoff sees +1 fJ.
      - medium

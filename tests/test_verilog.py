@@ -475,7 +475,8 @@ def test_sync_model_holds_two_registers_and_the_constraint_entries(tmp_path):
     assert "primitive cimeta_sync2_1_udp_IQ1 (IQ1, D, CLK, notifier);" in text
     assert "primitive cimeta_sync2_1_udp_IQ2 (IQ2, CLK, IQ1);" in text
     assert "  wire IQ1, IQ2, CLK_delayed, D_delayed;" in text
-    assert "cimeta_sync2_1_udp_IQ1 iq10 (IQ1, D_delayed, CLK_delayed, notifier);" in text
+    # the first stage updates a step after the edge, so the second takes its value from before it in any simulator
+    assert "cimeta_sync2_1_udp_IQ1 #(0.001) iq10 (IQ1, D_delayed, CLK_delayed, notifier);" in text
     assert "cimeta_sync2_1_udp_IQ2 iq20 (IQ2, CLK_delayed, IQ1);" in text and "buf (Q, IQ2);" in text
     assert "(posedge CLK => (Q +: IQ1)) = (0.4000, 0.4000);" in text
     assert "$setuphold(posedge CLK, posedge D, 0.0930, -0.0440, notifier, , , CLK_delayed, D_delayed);" in text

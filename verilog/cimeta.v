@@ -172,6 +172,78 @@ module cimeta_dff_1 (D, CLK, Q);
 endmodule
 `endcelldefine
 
+primitive cimeta_sync2_1_udp_IQ1 (IQ1, D, CLK, notifier);
+  output IQ1;
+  input D, CLK, notifier;
+  reg IQ1;
+  table
+  // D    CLK  notifier : IQ1 : next
+     (01) ?    ?        : ?   : - ;
+     (0x) ?    ?        : ?   : - ;
+     (10) ?    ?        : ?   : - ;
+     (1x) ?    ?        : ?   : - ;
+     (x0) ?    ?        : ?   : - ;
+     (x1) ?    ?        : ?   : - ;
+     0    (01) ?        : ?   : 0 ;
+     1    (01) ?        : ?   : 1 ;
+     0    (0x) ?        : 0   : 0 ;
+     0    (x1) ?        : 0   : 0 ;
+     1    (0x) ?        : 1   : 1 ;
+     1    (x1) ?        : 1   : 1 ;
+     ?    (10) ?        : ?   : - ;
+     ?    (1x) ?        : ?   : - ;
+     ?    (x0) ?        : ?   : - ;
+     ?    ?    *        : ?   : x ;
+  endtable
+endprimitive
+
+primitive cimeta_sync2_1_udp_IQ2 (IQ2, CLK, IQ1);
+  output IQ2;
+  input CLK, IQ1;
+  reg IQ2;
+  table
+  // CLK  IQ1  : IQ2 : next
+     (01) 0    : ?   : 0 ;
+     (01) 1    : ?   : 1 ;
+     (0x) 0    : 0   : 0 ;
+     (x1) 0    : 0   : 0 ;
+     (0x) 1    : 1   : 1 ;
+     (x1) 1    : 1   : 1 ;
+     (10) ?    : ?   : - ;
+     (1x) ?    : ?   : - ;
+     (x0) ?    : ?   : - ;
+     ?    (01) : ?   : - ;
+     ?    (0x) : ?   : - ;
+     ?    (10) : ?   : - ;
+     ?    (1x) : ?   : - ;
+     ?    (x0) : ?   : - ;
+     ?    (x1) : ?   : - ;
+  endtable
+endprimitive
+
+`celldefine
+module cimeta_sync2_1 (D, CLK, Q);
+  input D;
+  input CLK;
+  output Q;
+
+  reg notifier;
+  wire IQ1, IQ2, CLK_delayed, D_delayed;
+  cimeta_sync2_1_udp_IQ1 #(0.001) iq10 (IQ1, D_delayed, CLK_delayed, notifier);
+  cimeta_sync2_1_udp_IQ2 iq20 (IQ2, CLK_delayed, IQ1);
+
+  buf (Q, IQ2);
+
+  specify
+    (posedge CLK => (Q +: IQ1)) = (0.2975, 0.2597);
+    $setuphold(posedge CLK, posedge D, 0.0390, -0.0230, notifier, , , CLK_delayed, D_delayed);
+    $setuphold(posedge CLK, negedge D, 0.1160, -0.0227, notifier, , , CLK_delayed, D_delayed);
+    $width(posedge CLK, 0.0892, 0, notifier);
+    $width(negedge CLK, 0.2120, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
 `celldefine
 module cimeta_tap_1 ();
   supply1 VPWR;

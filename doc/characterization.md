@@ -104,16 +104,16 @@ The result is the smallest passing gap. Every trial prints its gap, Q's last lev
 
 ### Sessions
 
-Each corner of the latch has four sessions, one for the leakage states, the quiet edges and the D to Q arcs, one for the GATE to Q arcs, one for the setup tables with the pulse widths and one for the hold tables. On the schematic netlist (`.include` of the CDL as a stand-in for the extracted netlist, which does not exist yet) they took 292 s of single-threaded ngspice at tt and 311 s at ss.
+A sequential cell's runs are spread over many sessions, so that they run side by side. The first session holds the leakage states, the next ones hold the quiet edges, seven sequences a session, and every switching sequence of 49 points has a session of its own. Each setup and hold table has its own session, and the pulse tables observed on one node share one. With the latch, the flop and the synchroniser, `make characterize` on 2026-12-20 ran 84 sessions on 8 workers, of which two workers' worth was taken by another characterisation on the same machine.
 
-| session | runs | tt (s) | ss (s) |
+| cell | sessions a corner | tt (s of ngspice) | ss (s of ngspice) |
 |---|---|---|---|
-| leakage, quiet edges, D to Q | 6 + 56 + 98 | 70 | 75 |
-| GATE to Q | 98 | 58 | 66 |
-| setup and pulse width | 168 trials, 12 references | 99 | 101 |
-| hold | 122 trials, 6 references | 66 | 70 |
+| cimeta_latch_1 | 12 | 379 | 432 |
+| cimeta_dff_1 | 10 | 1210 | 1286 |
+| cimeta_sync2_1 | 15 | 4602 | 4247 |
+| every cell | 42 | 6343 | 6126 |
 
-With both inverters, characterising both corners took 369 s wall with `--workers 2`. The flop adds its own storage group and races to the same machinery, below, and the synchroniser will do the same.
+The whole run took 12469 s of ngspice and 1844 s of wall time. The synchroniser's longest sessions were its two pulse sessions at tt (564 s and 534 s) and its hold tables (441 s and 436 s). Splitting the flop's sessions so left its Liberty and Verilog unchanged byte for byte.
 
 ### Verilog
 
@@ -142,19 +142,33 @@ The constraint tables are 3 by 3 over the transition of CLK (index_1) and of D (
 
 This is the rule that the issue for the flop gives, the point where CLK to Q grows by 10%. A hold whose D moves too early stores the later D and so is lost. Both pulse widths are written in one min_pulse_width entry of CLK, the high pulse as its rise_constraint and the low pulse as its fall_constraint, each the larger of the widths that store a 0 and a 1. The bisections are those of the latch, with the same guesses, steps and trial counts.
 
-On the extracted netlist at tt, interpolated to 0.05 ns input transition and 5 fF, beside the kit's dfxtp_1 cells at the same point:
+On the extracted netlist at tt, interpolated to 0.05 ns input transition and 5 fF, beside the kit's dfxtp_1 cells at the same point (their own Liberty tables; the hs flop gives single pulse widths):
 
 | figure (ps) | cimeta_dff_1 | hd dfxtp_1 | hs dfxtp_1 |
 |---|---|---|---|
-| CLK to Q rise | 288.4 | 316.2 | 191.7 |
-| CLK to Q fall | 254.6 | 302.4 | 207.2 |
-| setup, D rise / fall | 43.9 / 125.9 | | |
-| hold, D rise / fall | -22.6 / -28.2 | | |
-| min pulse width, CLK high / low | 121.0 / 226.1 | | |
+| CLK to Q rise | 288.9 | 316.2 | 191.7 |
+| CLK to Q fall | 252.7 | 302.4 | 207.2 |
+| setup, D rise / fall | 43.9 / 125.9 | 54.4 / 111.6 | 76.9 / 113.1 |
+| hold, D rise / fall | -25.1 / -28.5 | -31.7 / -54.5 | 8.9 / -66.2 |
+| min pulse width, CLK high / low | 116.5 / 226.1 | 222.9 / 259.3 | 145.6 / 145.6 |
 
-D is 1.891 fF and CLK 1.926 fF, and the mean of the eight leakage states is 0.938 nW. Each corner of the flop has three sessions. At tt the leakage, quiet edges and CLK to Q took 312 s, setup and pulse widths 373 s and hold 242 s of single-threaded ngspice, and at ss 307 s, 391 s and 263 s, all with `--workers 2`.
+D is 1.893 fF and CLK 1.925 fF, and the mean of the eight leakage states is 0.938 nW.
 
-At ss the hold table of D rising fails its bisection at CLK 0.25 ns and D 0.25 ns. Its guess from the neighbouring results was -150 ps and the limit lay between -59 and -47 ps. With the nine trials that a flop's hold now takes off the first row and column, the bracket was still 12 ps wide, wider than the 8.3 ps allowed there, so the characteriser stops and no ss Liberty is written.
+At ss the flop's hold of D rising lay about 100 ps above its warm-started guess at CLK and D 0.25 ns, and nine trials left a 12 ps bracket, wider than the 8.3 ps allowed there. A hold that must store the new value therefore takes 11 trials off the table's first row and column.
 
 The Verilog model is a sequential UDP written from the ff group, with a row for every edge of every input over every level of 0, 1 and x of the others and of the stored value that settles the next value. D takes its value only where CLK goes from 0 to 1. Where CLK goes from 0 to x or from x to 1, a D that differs from the stored value makes it x. The specify block has `(posedge CLK => (Q +: D))`, `$setuphold(posedge CLK, posedge D, ...)` and `negedge D` with delayed copies of CLK and D, and `$width` of both edges of CLK.
 
+
+### The synchroniser
+
+cimeta_sync2_1 is described by a statetable over CLK and D with the internal nodes IQ1 and IQ2. Its stored value is the pair, known only where both stages are known, so every run starts with two CLK rises. The rest of each run waits 2.7 ns after the second, as a flop's does after its first. The runs reach all sixteen states of D, CLK, IQ1 and IQ2. Liberty's leakage states name D, CLK and Q only, so the two states that differ in IQ1 share one `when`, which takes the mean of their currents.
+
+| figure | how |
+|---|---|
+| CLK to Q | CLK rises where IQ1 differs from IQ2, over the 7 by 7 table, rising_edge and non_unate |
+| setup and hold of D | as for the flop, observed on net mid (`v(xdut.mid)`), with CLK to mid as the reference delay |
+| min_pulse_width of CLK | as for the flop, observed on mid and on Q, the longer of the two |
+
+The characteriser refuses a netlist in which the observed net is missing. The setup and hold on mid agree with the flop's, whose first stage has the same layout, within 25% or the bisection's bracket at every point of both corners (`tests/test_sync_constraints.py`). At tt, 0.05 ns and 5 fF, setup of D rise and fall is 42.9 and 121.6 ps on the synchroniser's mid against 43.9 and 125.9 ps on the flop's Q.
+
+The synchroniser costs about 3.6 times the flop's ngspice time (4602 s at tt and 4247 s at ss in the run of 2026-12-20), because each run carries a second flop and two more clock edges before the measured one.
