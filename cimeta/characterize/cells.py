@@ -92,23 +92,13 @@ class Flop:
 
 
 @dataclass(frozen=True)
-class Chain:
+class Chain(Flop):
     """Flops in series on one clock, as a Liberty statetable: where clocked_on rises, the first stage takes
     next_state and every later stage the value of the stage before it. The stored value is a tuple, first
     stage first, with None for a stage whose value is unknown."""
-    clocked_on: str
-    next_state: str
     states: tuple = ("IQ1", "IQ2")
     nets: tuple = ("mid",)      # the schematic's nets that show every stage but the last
     kind = "statetable"
-
-    @property
-    def clock(self):
-        return pin_names(self.clocked_on)[0]
-
-    @property
-    def data(self):
-        return pin_names(self.next_state)[0]
 
     @property
     def inputs(self):

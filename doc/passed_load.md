@@ -39,30 +39,30 @@ OpenSTA must never be faster than ngspice. The upper bound of 50% lies just abov
 
 ## Results
 
-These figures come from the stand-in build (the mux characterised on its schematic, and a mux netlist that is the schematic without parasitics). They were made on 2026-12-20 by `python -m cimeta.sta.path --corner CORNER`, and the same figures came out with a signoff header and netlist given through the bench's environment. signoff itself cannot run the bench yet, because the mux has no layout and is not in the library's cells. The figures will be taken again on the extracted mux.
+These figures come from the extracted inverter and mux, with the Liberty of the same build. They were made on 2026-12-20 by `python -m cimeta.sta.path --corner CORNER`, and signoff's rows passed_load_sta_margin and passed_load_sta_excess take the same bench from `signoff run`.
 
 | corner | X load | input | edge | OpenSTA (ps) | ngspice (ps) | excess |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0 fF | 30 ps | rise | 25.09 | 22.64 | +10.85% |
-| tt_025C_1v80 | 0 fF | 30 ps | fall | 32.29 | 28.85 | +11.90% |
-| tt_025C_1v80 | 0 fF | 500 ps | rise | 16.10 | 13.27 | +21.34% |
-| tt_025C_1v80 | 0 fF | 500 ps | fall | 115.29 | 108.21 | +6.54% |
-| tt_025C_1v80 | 20 fF | 30 ps | rise | 109.67 | 84.49 | +29.80% |
-| tt_025C_1v80 | 20 fF | 30 ps | fall | 153.84 | 123.55 | +24.52% |
-| tt_025C_1v80 | 20 fF | 500 ps | rise | 190.38 | 132.38 | +43.82% |
-| tt_025C_1v80 | 20 fF | 500 ps | fall | 318.18 | 265.23 | +19.96% |
-| ss_100C_1v60 | 0 fF | 30 ps | rise | 36.78 | 34.12 | +7.80% |
-| ss_100C_1v60 | 0 fF | 30 ps | fall | 43.15 | 37.64 | +14.65% |
-| ss_100C_1v60 | 0 fF | 500 ps | rise | 89.03 | 82.74 | +7.60% |
-| ss_100C_1v60 | 0 fF | 500 ps | fall | 126.48 | 114.95 | +10.02% |
-| ss_100C_1v60 | 20 fF | 30 ps | rise | 163.33 | 130.53 | +25.13% |
-| ss_100C_1v60 | 20 fF | 30 ps | fall | 215.12 | 177.37 | +21.28% |
-| ss_100C_1v60 | 20 fF | 500 ps | rise | 311.83 | 232.43 | +34.16% |
-| ss_100C_1v60 | 20 fF | 500 ps | fall | 408.79 | 325.97 | +25.40% |
+| tt_025C_1v80 | 0 fF | 30 ps | rise | 30.74 | 27.74 | +10.83% |
+| tt_025C_1v80 | 0 fF | 30 ps | fall | 39.26 | 35.23 | +11.43% |
+| tt_025C_1v80 | 0 fF | 500 ps | rise | 33.30 | 28.21 | +18.07% |
+| tt_025C_1v80 | 0 fF | 500 ps | fall | 132.91 | 125.09 | +6.25% |
+| tt_025C_1v80 | 20 fF | 30 ps | rise | 114.94 | 89.75 | +28.07% |
+| tt_025C_1v80 | 20 fF | 30 ps | fall | 160.83 | 129.52 | +24.17% |
+| tt_025C_1v80 | 20 fF | 500 ps | rise | 198.59 | 140.26 | +41.59% |
+| tt_025C_1v80 | 20 fF | 500 ps | fall | 326.96 | 275.28 | +18.77% |
+| ss_100C_1v60 | 0 fF | 30 ps | rise | 45.44 | 41.87 | +8.54% |
+| ss_100C_1v60 | 0 fF | 30 ps | fall | 54.37 | 47.99 | +13.29% |
+| ss_100C_1v60 | 0 fF | 500 ps | rise | 113.36 | 103.25 | +9.79% |
+| ss_100C_1v60 | 0 fF | 500 ps | fall | 155.64 | 141.81 | +9.75% |
+| ss_100C_1v60 | 20 fF | 30 ps | rise | 172.13 | 138.69 | +24.12% |
+| ss_100C_1v60 | 20 fF | 30 ps | fall | 225.64 | 186.67 | +20.87% |
+| ss_100C_1v60 | 20 fF | 500 ps | rise | 323.08 | 244.30 | +32.25% |
+| ss_100C_1v60 | 20 fF | 500 ps | fall | 421.16 | 340.18 | +23.81% |
 
 | corner | sta_margin_min_pct | sta_excess_max_pct |
 |---|---|---|
-| tt_025C_1v80 | 6.54 | 43.82 |
-| ss_100C_1v60 | 7.60 | 34.16 |
+| tt_025C_1v80 | 6.25 | 41.59 |
+| ss_100C_1v60 | 8.54 | 32.25 |
 
-The bound holds at every point of the stand-in. Without the procedure, OpenSTA is faster than ngspice at 20 fF at every point, by 13% to 45% (tt: 73.0, 85.2, 72.3 and 174.4 ps against the ngspice column above, ss: 107.9, 121.2, 164.5 and 212.0 ps).
+The bound holds at every point. On the stand-in build (the mux characterised on its schematic), OpenSTA without the procedure was faster than ngspice at 20 fF at every point, by 13% to 45%. That comparison was not run again on the extracted build.
