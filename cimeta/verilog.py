@@ -18,14 +18,20 @@ def nearest(index, value):
     return min(range(len(index)), key=lambda position: abs(index[position] - value))
 
 
+def written(value):
+    """A table value as the Liberty file holds it, so that a model written from a library in memory and one written
+    from its Liberty file agree to the last digit."""
+    return float(liberty.number(value))
+
+
 def entry(table, point):
     transition, load = point
-    return table.values[nearest(table.index_1, transition)][nearest(table.index_2, load)]
+    return written(table.values[nearest(table.index_1, transition)][nearest(table.index_2, load)])
 
 
 def constraint_entry(table, transition):
     row = table.values[nearest(table.index_1, transition)]
-    return row[nearest(table.index_2, transition)] if table.index_2 else row[0]
+    return written(row[nearest(table.index_2, transition)] if table.index_2 else row[0])
 
 
 def udp_name(cell, pin):

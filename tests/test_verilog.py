@@ -68,6 +68,20 @@ def test_main_reads_the_liberty(tmp_path):
     assert "(A => Y) = (1.7000, 1.4500);" in text and "assign HI = 1'b1;" in text
 
 
+def test_a_model_from_memory_and_one_from_its_liberty_file_agree(tmp_path):
+    # 0.0077500004 rounds to 0.0078 at four places, but the Liberty file holds 0.00775, which rounds to 0.0077
+    edge = Table(TRANSITIONS, LOADS, [[0.0077500004] * 3 for _ in range(3)])
+    cells = [Cell("cimeta_inv_2", 2.4, pins=[Pin("A", "input"), Pin("Y", "output", function="!A",
+                                                                     timing=[Timing("A", "negative_unate", cell_rise=edge, cell_fall=edge)])],
+                  pg_pins=SUPPLIES)]
+    memory, source, from_file = tmp_path / "memory.v", tmp_path / "cimeta.lib", tmp_path / "file.v"
+    write(Library("cimeta__tt_025C_1v80", "tt", 1.8, 25, cells), memory, (0.1, 0.01))
+    liberty.write(Library("cimeta__tt_025C_1v80", "tt", 1.8, 25, cells), source)
+    main([str(source), str(from_file), "--point", "0.1", "0.01"])
+    assert "(A => Y) = (0.0077, 0.0077);" in memory.read_text()
+    assert memory.read_text() == from_file.read_text()
+
+
 def test_main_with_a_missing_liberty_exits(tmp_path):
     with pytest.raises(SystemExit, match=r"cimeta\.verilog: .*absent\.lib: no such Liberty file"):
         main([str(tmp_path / "absent.lib"), str(tmp_path / "cimeta.v"), "--point", "0.1", "0.1"])

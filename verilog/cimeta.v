@@ -118,7 +118,7 @@ module cimeta_latch_1 (D, GATE, Q);
   specify
     (D => Q) = (0.2274, 0.2485);
     (posedge GATE => (Q +: D)) = (0.2730, 0.2666);
-    $setuphold(negedge GATE, posedge D, 0.0078, -0.0045, notifier, , , GATE_delayed, D_delayed);
+    $setuphold(negedge GATE, posedge D, 0.0077, -0.0045, notifier, , , GATE_delayed, D_delayed);
     $setuphold(negedge GATE, negedge D, 0.0720, -0.0690, notifier, , , GATE_delayed, D_delayed);
     $width(posedge GATE, 0.0940, 0, notifier);
   endspecify
@@ -164,9 +164,9 @@ module cimeta_dff_1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.2965, 0.2586);
-    $setuphold(posedge CLK, posedge D, 0.0400, -0.0223, notifier, , , CLK_delayed, D_delayed);
+    $setuphold(posedge CLK, posedge D, 0.0400, -0.0222, notifier, , , CLK_delayed, D_delayed);
     $setuphold(posedge CLK, negedge D, 0.1200, -0.0227, notifier, , , CLK_delayed, D_delayed);
-    $width(posedge CLK, 0.0888, 0, notifier);
+    $width(posedge CLK, 0.0887, 0, notifier);
     $width(negedge CLK, 0.2120, 0, notifier);
   endspecify
 endmodule
