@@ -141,7 +141,7 @@ These rows come from reading the landed code of the inverters, tap and fill cell
      - Our own Liberty reader refused the kit's sky130_fd_sc_hs Liberty, and "A^B^C" at A = 1, B = 0, C = 1 evaluated to 1.
      - medium
      - Liberty is read with liberty-parser and functions are evaluated with its boolean grammar. Our writer is kept.
-     - ``tests/test_liberty.py`` reads both kit files whole. ``tests/test_functions.py``.
+     - ``tests/test_liberty.py`` reads the kit cells it compares against from both kit files cut down by ``cimeta/liberty_cut.py``, and reads the hd file whole to show that its cut cells read as they do there. The hs file is no longer read whole, because that took 55 to 84 s of pytest's 3 minutes in CI. ``tests/test_functions.py``.
    * - C6
      - Three tests could not fail for the reason their names gave: the corner test never read the kit, the hand capacitance was compared with a constant, and the tap's implants were never tested.
      - medium

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import subprocess
@@ -7,6 +8,7 @@ import pytest
 
 from cimeta import kit
 from cimeta.liberty import Cell, Library, PgPin, Pin, Power, Statetable, Storage, Table, Timing, next_nodes, read, write
+from cimeta.liberty_cut import cut_cells
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -232,26 +234,44 @@ def test_groups_the_model_does_not_hold_are_passed_over():
 
 
 # KIT LIBERTY
-def kit_liberty(path):
-    assert path.is_file(), f"{path} is missing"
-    return read(path), len(re.findall(r"^\s*cell\s*\(", path.read_text(), re.M))
+# The kit's files are cut down to the cells compared against, because the parser takes over a minute on the whole hs
+# file. The hd file is also read whole, once, to show that the cut cells read as they do there.
+HIGH_DENSITY_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1"]
+HIGH_SPEED_CELLS = ["sky130_fd_sc_hs__inv_1"]
 
 
-@pytest.fixture(scope="module")
-def high_density():
-    return kit_liberty(kit.root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+def high_density_file():
+    return kit.root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
-@pytest.fixture(scope="module")
-def high_speed():
+def high_speed_file():
     assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
-    return kit_liberty(Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib")
+    return Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
-def test_kit_high_density_liberty_reads_whole(high_density):
-    found, cells = high_density
+def kit_cut(folder, path, names):
+    """The library read from the cut, the names of every cell in the whole file, and the file's cell lines."""
+    assert path.is_file(), f"{path} is missing"
+    cut = folder / path.name
+    every = cut_cells(path, names, cut)
+    return read(cut), every, len(re.findall(r"^\s*cell\s*\(", path.read_text(), re.M))
+
+
+@pytest.fixture(scope="module")
+def high_density(tmp_path_factory):
+    return kit_cut(tmp_path_factory.mktemp("kit"), high_density_file(), HIGH_DENSITY_CELLS)
+
+
+@pytest.fixture(scope="module")
+def high_speed(tmp_path_factory):
+    return kit_cut(tmp_path_factory.mktemp("kit"), high_speed_file(), HIGH_SPEED_CELLS)
+
+
+def test_kit_high_density_liberty_reads_from_its_cut(high_density):
+    found, every, cells = high_density
     assert (found.name, found.process, found.voltage, found.temperature) == ("sky130_fd_sc_hd__tt_025C_1v80", "tt", 1.8, 25)
-    assert len(found.cells) == cells == 428
+    assert len(every) == cells == 428
+    assert [cell.name for cell in found.cells] == HIGH_DENSITY_CELLS
     inverter = next(cell for cell in found.cells if cell.name == "sky130_fd_sc_hd__inv_1")
     output = next(pin for pin in inverter.pins if pin.name == "Y")
     assert output.function == "(!A)"
@@ -263,15 +283,24 @@ def test_kit_high_density_liberty_reads_whole(high_density):
     assert [pin.name for pin in flop.pins] == ["CLK", "D", "Q"]
 
 
-def test_kit_high_speed_liberty_reads_whole(high_speed):
-    found, cells = high_speed
+def test_kit_high_speed_liberty_reads_from_its_cut(high_speed):
+    found, every, cells = high_speed
     assert (found.name, found.process, found.voltage, found.temperature) == ("sky130_fd_sc_hs__tt_025C_1v80", "typ", 1.8, 25)
     assert found.corner == "typ_025C_1v80"
-    assert len(found.cells) == cells == 377
+    assert len(every) == cells == 377
+    assert [cell.name for cell in found.cells] == HIGH_SPEED_CELLS
     inverter = next(cell for cell in found.cells if cell.name == "sky130_fd_sc_hs__inv_1")
     output = next(pin for pin in inverter.pins if pin.name == "Y")
     assert output.function == "(!A)"
     assert output.timing[0].cell_fall.values
+
+
+def test_kit_cells_cut_out_read_as_in_the_whole_file(high_density):
+    found, every, _ = high_density
+    whole = read(high_density_file())
+    assert [cell.name for cell in whole.cells] == every
+    assert dataclasses.replace(found, cells=[]) == dataclasses.replace(whole, cells=[])
+    assert found.cells == [cell for cell in whole.cells if cell.name in HIGH_DENSITY_CELLS]
 
 
 def test_opensta_reads_without_warning(written, tmp_path):
