@@ -8,9 +8,9 @@ from cimeta.layout.chain import Chain, Contact, GateOf, Licon, Poly, Strip, Trac
 from cimeta.lef import macro
 from cimeta.schematic import read_schematic
 
-from layout_helpers import (ROOT, SIDE_KEEP_OUTS, VIA_MET1, clear_of, draw_chain, extracted_nets, finished_cell,
-                            fingerprint, gate_sizes, labels, layout_module, outside, region, schematic_sizes,
-                            schematic_variant, spot, via_clear_of)
+from layout_helpers import (ROOT, SIDE_KEEP_OUTS, VIA_MET1, clear_of, draw_chain, extracted_nets, fingerprint,
+                            gate_sizes, labels, layout_module, outside, region, schematic_sizes, schematic_variant, spot,
+                            via_clear_of)
 
 CELL = "cimeta_dff_1"
 SOURCE = ROOT / "cells" / CELL
@@ -159,8 +159,8 @@ def test_npc_keeps_off_the_sides(drawn):
 # OTHER CELLS
 
 @pytest.mark.parametrize("name", sorted(OTHER_CELLS))
-def test_other_cells_are_drawn_as_before(tmp_path, name):
-    assert fingerprint(finished_cell(tmp_path, name)[1]) == OTHER_CELLS[name]
+def test_other_cells_are_drawn_as_before(fresh_build, name):
+    assert fingerprint(fresh_build / "gds" / f"{name}.gds") == OTHER_CELLS[name]
 
 
 # SCHEMATICS THE FLOP'S DESCRIPTION REFUSES

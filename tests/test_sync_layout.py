@@ -243,8 +243,8 @@ def test_npc_keeps_off_the_sides(drawn):
 # OTHER CELLS
 
 @pytest.mark.parametrize("name", sorted(OTHER_CELLS))
-def test_the_flop_and_other_cells_are_drawn_as_before(tmp_path, name):
-    assert fingerprint(finished_cell(tmp_path, name)[1]) == OTHER_CELLS[name]
+def test_the_flop_and_other_cells_are_drawn_as_before(fresh_build, name):
+    assert fingerprint(fresh_build / "gds" / f"{name}.gds") == OTHER_CELLS[name]
 
 
 # COMPOSITIONS THE GENERATOR REFUSES

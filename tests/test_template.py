@@ -6,16 +6,9 @@ import pytest
 from cimeta import build, template
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    build.main(["--build", str(folder)])
-    return folder
-
-
-def region(built, name, layer):
+def region(folder, name, layer):
     layout = db.Layout()
-    layout.read(str(built / "gds" / f"{name}.gds"))
+    layout.read(str(folder / "gds" / f"{name}.gds"))
     return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
 
 
@@ -32,27 +25,27 @@ def lef_sizes(text):
 
 
 @pytest.mark.parametrize("name", build.CELLS)
-def test_boundary_is_whole_sites(built, name):
-    box = region(built, name, template.BOUNDARY).bbox()
+def test_boundary_is_whole_sites(fresh_build, name):
+    box = region(fresh_build, name, template.BOUNDARY).bbox()
     assert (box.left, box.bottom, box.height()) == (0, 0, template.HEIGHT)
     assert box.width() % template.SITE_WIDTH == 0
 
 
-def test_lef_agrees_with_template_and_gds(built):
-    text = (built / "lef" / "cimeta.lef").read_text()
+def test_lef_agrees_with_template_and_gds(fresh_build):
+    text = (fresh_build / "lef" / "cimeta.lef").read_text()
     assert re.search(r"SITE cimeta_site.*?SIZE 0.480 BY 3.330 ;", text, re.S)
     sizes = lef_sizes(text)
     assert set(sizes) == set(build.CELLS)
     for name, (width, height) in sizes.items():
-        box = region(built, name, template.BOUNDARY).bbox()
+        box = region(fresh_build, name, template.BOUNDARY).bbox()
         assert (round(width * 1000), round(height * 1000)) == (box.width(), box.height())
         assert f"SITE {template.SITE} ;" in text.split(f"MACRO {name}")[1].split("END " + name)[0]
 
 
 @pytest.mark.parametrize("name", build.CELLS)
-def test_rails_span_the_cell(built, name):
-    width = region(built, name, template.BOUNDARY).bbox().width()
-    met1 = region(built, name, template.MET1)
+def test_rails_span_the_cell(fresh_build, name):
+    width = region(fresh_build, name, template.BOUNDARY).bbox().width()
+    met1 = region(fresh_build, name, template.MET1)
     half = template.RAIL_WIDTH // 2
     for y in (0, template.HEIGHT):
         rail = db.Region(db.Box(0, y - half, width, y + half))
@@ -60,9 +53,9 @@ def test_rails_span_the_cell(built, name):
 
 
 @pytest.mark.parametrize("name", build.CELLS)
-def test_wells_and_implants_where_the_template_puts_them(built, name):
-    width = region(built, name, template.BOUNDARY).bbox().width()
-    nwell = region(built, name, template.NWELL).bbox()
+def test_wells_and_implants_where_the_template_puts_them(fresh_build, name):
+    width = region(fresh_build, name, template.BOUNDARY).bbox().width()
+    nwell = region(fresh_build, name, template.NWELL).bbox()
     assert (nwell.bottom, nwell.top) == (template.NWELL_Y, template.HEIGHT + template.NWELL_OVERHANG)
     assert (nwell.left, nwell.right) == (-template.NWELL_OVERHANG, width + template.NWELL_OVERHANG)
     if build.kind(name) == "tap":
@@ -70,26 +63,26 @@ def test_wells_and_implants_where_the_template_puts_them(built, name):
         strip = template.TAP_EDGE_STRIP
         nsdm = [db.Box(0, -strip, width, strip), db.Box(0, template.TAP_NSDM_Y[0], width, template.TAP_NSDM_Y[1])]
         psdm = [db.Box(0, template.TAP_PSDM_Y[0], width, template.TAP_PSDM_Y[1]), db.Box(0, template.HEIGHT - strip, width, template.HEIGHT + strip)]
-        assert boxes(region(built, name, template.NSDM)) == nsdm
-        assert boxes(region(built, name, template.PSDM)) == psdm
-        assert region(built, name, template.LVTN).is_empty()
+        assert boxes(region(fresh_build, name, template.NSDM)) == nsdm
+        assert boxes(region(fresh_build, name, template.PSDM)) == psdm
+        assert region(fresh_build, name, template.LVTN).is_empty()
     else:
-        assert boxes(region(built, name, template.NSDM)) == [db.Box(0, template.NSDM_Y[0], width, template.NSDM_Y[1])]
-        assert boxes(region(built, name, template.PSDM)) == [db.Box(0, template.PSDM_Y[0], width, template.PSDM_Y[1])]
-        assert boxes(region(built, name, template.LVTN)) == [db.Box(0, template.LVTN_Y[0], width, template.LVTN_Y[1])]
+        assert boxes(region(fresh_build, name, template.NSDM)) == [db.Box(0, template.NSDM_Y[0], width, template.NSDM_Y[1])]
+        assert boxes(region(fresh_build, name, template.PSDM)) == [db.Box(0, template.PSDM_Y[0], width, template.PSDM_Y[1])]
+        assert boxes(region(fresh_build, name, template.LVTN)) == [db.Box(0, template.LVTN_Y[0], width, template.LVTN_Y[1])]
 
 
 @pytest.mark.parametrize("name", [name for name in build.CELLS if build.kind(name) == "logic"])
-def test_logic_cells_hold_no_tap(built, name):
-    assert region(built, name, template.TAP).is_empty()
+def test_logic_cells_hold_no_tap(fresh_build, name):
+    assert region(fresh_build, name, template.TAP).is_empty()
 
 
 @pytest.mark.parametrize("name", build.CELLS)
-def test_inner_shapes_keep_off_the_sides(built, name):
-    width = region(built, name, template.BOUNDARY).bbox().width()
+def test_inner_shapes_keep_off_the_sides(fresh_build, name):
+    width = region(fresh_build, name, template.BOUNDARY).bbox().width()
     for layer, keep in ((template.DIFF, template.EDGE_DIFF), (template.TAP, template.EDGE_DIFF), (template.POLY, template.EDGE_POLY), (template.LICON, template.EDGE_LICON)):
         inner = db.Region(db.Box(keep, -1000, width - keep, template.HEIGHT + 1000))
-        assert (region(built, name, layer) - inner).is_empty(), f"{name}: {layer} within {keep} nm of a side"
+        assert (region(fresh_build, name, layer) - inner).is_empty(), f"{name}: {layer} within {keep} nm of a side"
 
 
 def test_width_must_be_whole_sites():
