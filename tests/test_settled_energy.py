@@ -1,4 +1,5 @@
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ START = 0.1e-9
 SETTLED = 5e-9      # s after the input ramp, far past any tail of the supply current
 # Table points: the fastest input with the largest load, and the slowest with the smallest.
 POINTS = [(0, -1), (-1, 0)]
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 
 
 def built(path):
@@ -50,8 +52,8 @@ def settled_runs(corner, runs, folder):
     return measure.read_blocks(folder / "data.txt", count=1)[0]
 
 
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_table_energy_matches_a_run_to_full_settling(corner_name, tmp_path):
+def table_runs(corner_name, folder):
+    """The table's energies at POINTS and the settled session of the same runs, for one corner."""
     corner = find_corner(corner_name)
     library = liberty.read(built(BUILD / "lib" / f"cimeta_{corner_name}.lib"))
     cell = next(cell for cell in library.cells if cell.name == CELL)
@@ -63,7 +65,20 @@ def test_table_energy_matches_a_run_to_full_settling(corner_name, tmp_path):
         for input_edge, output_table in (("fall", power.rise_power), ("rise", power.fall_power)):
             runs.append((input_edge, slew, load))
             expected.append(output_table.values[slew_index][load_index])
-    block = settled_runs(corner, runs, tmp_path)
+    return corner, runs, expected, settled_runs(corner, runs, folder)
+
+
+@pytest.fixture(scope="module")
+def sessions(tmp_path_factory):
+    """Each corner's table runs, both corners' ngspice sessions run side by side. A failure reaches only its corner's
+    test, when that test takes the result."""
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        yield {name: pool.submit(table_runs, name, tmp_path_factory.mktemp(name)) for name in CORNERS}
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_table_energy_matches_a_run_to_full_settling(corner_name, sessions):
+    corner, runs, expected, block = sessions[corner_name].result()
     time = block["time"]
     vdd = corner.vdd
     report = []
