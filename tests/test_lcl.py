@@ -15,6 +15,8 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 INV2 = CELLS / "cimeta_inv_2"
 CDL = INV2 / "cimeta_inv_2.cdl"
 PLACEMENT = INV2 / "placement.json"
+PLACED_CDL = CASES / "layout" / "t_placed.cdl"
+PLACED_PLACEMENT = CASES / "layout" / "t_placed_placement.json"
 
 
 def shapes(gds):
@@ -52,6 +54,46 @@ def test_mismatching_placement_names_placement_and_netlist(tmp_path, change):
     assert str(placement) in str(error.value) and str(CDL) in str(error.value)
     assert ("N9" if change == "device" else "P0") in str(error.value)
     assert not (tmp_path / "out.gds").exists()
+
+
+def test_placement_of_a_placed_subcircuit_takes_the_names_klayout_gives(tmp_path):
+    # lclayout writes x1_N0 of the schematic as X1_N0, and the net n as N.
+    placement = json.loads(PLACED_PLACEMENT.read_text())
+    placement["cell_name"] = "t_cell"
+    placement["transistor_nets"] = {"X1_N0": ["N", "A", "VGND"], "X1_P0": ["VPWR", "A", "N"],
+                                    "N1": ["Y", "N", "VGND"], "P1": ["VPWR", "N", "Y"]}
+    written = tmp_path / "placement.json"
+    written.write_text(json.dumps(placement))
+    lcl.check_placement("t_cell", CASES / "schematic" / "t_cell.cdl", written)
+
+    placement["transistor_nets"]["X1_N0"][1] = "Y"
+    written.write_text(json.dumps(placement))
+    with pytest.raises(lcl.PlacementError, match=r"X1_N0 is placed as \['N', 'Y', 'VGND'\]"):
+        lcl.check_placement("t_cell", CASES / "schematic" / "t_cell.cdl", written)
+
+    # lclayout itself refuses a placement in the schematic's case
+    placement["transistor_nets"]["X1_N0"][1] = "A"
+    for key in ("transistor_locations", "transistor_nets"):
+        placement[key]["x1_N0"] = placement[key].pop("X1_N0")
+    written.write_text(json.dumps(placement))
+    with pytest.raises(lcl.PlacementError, match=r"devices \['X1_N0', 'x1_N0'\] are in only one of them"):
+        lcl.check_placement("t_cell", CASES / "schematic" / "t_cell.cdl", written)
+
+
+def test_placement_check_refuses_device_names_that_differ_only_in_case(tmp_path):
+    placement = tmp_path / "placement.json"
+    nets = {"XA_N0": ["VGND", "Y", "Y"], "P0": ["VPWR", "A", "Y"]}
+    placement.write_text(json.dumps({"cell_name": "t_same_names", "transistor_nets": nets,
+                                     "transistor_locations": {"XA_N0": [0, 0], "P0": [0, 1]}}))
+    with pytest.raises(lcl.PlacementError, match="two devices of the netlist are named XA_N0 in any case"):
+        lcl.check_placement("t_same_names", CASES / "layout" / "t_same_names.cdl", placement)
+
+
+def test_a_placed_subcircuit_routes(tmp_path):
+    # Slow: one lclayout run of about 8 s.
+    gds = tmp_path / "t_placed.gds"
+    lcl.place_and_route("t_placed", PLACED_CDL, PLACED_PLACEMENT, gds)
+    assert shapes(gds)
 
 
 def test_rebuild_gives_the_same_shapes(tmp_path):

@@ -59,9 +59,14 @@ def write_lcl_netlist(cell, cdl, out_path):
     return models
 
 
+def reader_name(name):
+    """A device or net name as KLayout's SPICE reader gives it, and lclayout writes it (X1_N0 for x1_N0)."""
+    return name.upper()
+
+
 def model_of(models, name):
-    """The model of a device named as KLayout's SPICE reader names it, in capitals (X1_N0 for x1_N0)."""
-    found = [model for device, model in models.items() if device.upper() == name.upper()]
+    """The model of a device named as KLayout's SPICE reader names it."""
+    found = [model for device, model in models.items() if reader_name(device) == reader_name(name)]
     if len(found) != 1:
         raise KeyError(f"{len(found)} devices of the netlist are named {name} in any case")
     return found[0]
@@ -444,9 +449,15 @@ def check_placement(cell, cdl, placement):
         raise PlacementError(f"{cell}: placement file {placement} is missing; placements are never "
                              f"computed in a build (create it once with cimeta.layout.lcl.new_placement)")
     data = json.loads(placement.read_text())
-    devices = {device.name: (device.source, device.gate, device.drain)
-               for device in read_schematic(cell, cdl).devices}
     problems = []
+
+    # The placement holds the names that lclayout read, so the schematic's are compared in that case.
+    devices = {}
+    for device in read_schematic(cell, cdl).devices:
+        name = reader_name(device.name)
+        if name in devices:
+            problems.append(f"two devices of the netlist are named {name} in any case")
+        devices[name] = tuple(reader_name(net) for net in (device.source, device.gate, device.drain))
     if data.get("cell_name") != cell:
         problems.append(f"cell_name is {data.get('cell_name')!r}")
     placed = data.get("transistor_nets", {})
