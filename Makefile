@@ -49,11 +49,21 @@ signoff: characterize
 
 check: test signoff
 
-# Committed views take the built ones. CI never publishes.
-publish: characterize
-	cp build/lef/cimeta.lef lef/cimeta.lef
-	cp build/lib/cimeta_*.lib lib/
-	cp build/verilog/cimeta.v verilog/cimeta.v
+# Committed views take the built ones as they stand, so publish rebuilds nothing. CI never publishes.
+# Every committed or built Liberty corner must be built; with neither, the pattern itself is reported missing.
+VIEWS = lef/cimeta.lef verilog/cimeta.v \
+	$(or $(sort $(wildcard lib/cimeta_*.lib) $(patsubst build/%,%,$(wildcard build/lib/cimeta_*.lib))),lib/cimeta_*.lib)
+SOURCES = cells cimeta Makefile pyproject.toml
+
+publish:
+	@missing=$$(for view in $(VIEWS); do [ -f "build/$$view" ] || echo "build/$$view"; done); \
+	if [ -n "$$missing" ]; then echo "publish: nothing copied, built views missing:" $$missing >&2; exit 1; fi
+	@for view in $(VIEWS); do \
+	  newer=$$(find $(SOURCES) -type f -newer "build/$$view" ! -path '*/__pycache__/*' ! -name '*.pyc' | sort) || exit 1; \
+	  [ -z "$$newer" ] || echo "publish: warning: build/$$view is older than its sources" \
+	    "($$(echo "$$newer" | wc -l) newer, first $$(echo "$$newer" | head -1))" >&2; \
+	done
+	@for view in $(VIEWS); do cp "build/$$view" "$$view" && echo "build/$$view -> $$view"; done
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ On a fresh machine, two commands do everything:
     make          # builds the library into build/ (layouts, LEF, Liberty, Verilog)
     make check    # runs the tests, rebuilds, extracts and runs the sign-off
 
-`make` creates `.venv` with the Python packages that the project imports. `make check` rebuilds every cell from source, runs `signoff extract`, characterises the cells with ngspice on the extracted netlists, runs pytest (some tests read the built Liberty and extracted netlists), and then runs `signoff run signoff/cimeta.toml` whole. It prints `signoff/pending` and fails when the verdict is FAIL or ERROR. Every stage prints its elapsed time. `make publish` copies the built LEF, Liberty and Verilog over the committed ones; CI never publishes.
+`make` creates `.venv` with the Python packages that the project imports. `make check` rebuilds every cell from source, runs `signoff extract`, characterises the cells with ngspice on the extracted netlists, runs pytest (some tests read the built Liberty and extracted netlists), and then runs `signoff run signoff/cimeta.toml` whole. It prints `signoff/pending` and fails when the verdict is FAIL or ERROR. Every stage prints its elapsed time. `make publish` copies the built LEF, Liberty and Verilog over the committed ones and rebuilds nothing. It fails when a built view is missing, and warns of a built view that is older than a file in `cells/` or `cimeta/`, the Makefile or `pyproject.toml`. CI never publishes.
 
 ## Tools
 
