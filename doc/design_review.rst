@@ -36,7 +36,7 @@ Rows R1 to R10 come from the review of the plan before design work, by reviewers
      - Cold 11-step bisections and full-length transients count 4,254 s of ngspice for two corners, and CI reaches about 72 minutes.
      - high
      - Warm-started bisections, transients that stop after their last crossing, one session per arc, each flop swept once per corner, and stage times printed on every CI run.
-     - ``make check`` prints each stage's elapsed time. Each logic cell and corner is characterised in a few ngspice sessions of up to four arcs each, the leakage states first, because one session takes about 7 to 11 s to load the combined models, and every session runs on one thread (``.option num_threads=1``). Each transient stops 0.3 ns after its last crossing, and every constraint bisection makes a fixed number of trials warm-started from its neighbour. The tap and fill cells are not characterised. On 2026-12-20, with the runs' edges 0.6 ns apart and before the synchroniser, ``python -m cimeta.characterize.run --workers 2`` took 24 sessions, 2911 s of ngspice and 1598 s of wall time for both corners. With the synchroniser, ``make characterize`` on 8 workers (two of them taken by another run) took 84 sessions, 12469 s of ngspice and 1844 s of wall time, of which the synchroniser took 8849 s, the flop 2495 s and the latch 810 s. On 2 workers that is about 104 minutes by the ngspice total (not run), far past the plan's 20-minute share, so the share is not met.
+     - ``make check`` prints each stage's elapsed time. Each logic cell and corner is characterised in a few ngspice sessions of up to four arcs each, the leakage states first, because one session took about 7 to 11 s to load the whole combined library before the models were cut down (row R22), and every session runs on one thread (``.option num_threads=1``). Each transient stops 0.3 ns after its last crossing, and every constraint bisection makes a fixed number of trials warm-started from its neighbour. The tap and fill cells are not characterised. On 2026-12-20, with the runs' edges 0.6 ns apart and before the synchroniser, ``python -m cimeta.characterize.run --workers 2`` took 24 sessions, 2911 s of ngspice and 1598 s of wall time for both corners. With the synchroniser, ``make characterize`` on 8 workers (two of them taken by another run) took 84 sessions, 12469 s of ngspice and 1844 s of wall time, of which the synchroniser took 8849 s, the flop 2495 s and the latch 810 s. On 2 workers that is about 104 minutes by the ngspice total (not run), far past the plan's 20-minute share, so the share is not met. Since the settled starts of rows R20 and R22, ``python -m cimeta.characterize.run --workers 2`` characterises the whole library at both corners in 1665 s of ngspice and 858 s of wall time (2026-12-20), within the share.
    * - R6
      - Both inverters drive outputs with equal loads, repair_design gives them one size, and the routed check finds no instance of the other.
      - high
@@ -162,3 +162,68 @@ These rows come from reading the landed code of the inverters, tap and fill cell
      - medium
      - The finishing step refuses diffusion outside the template's device area, and the technology file takes the PMOS top from the template.
      - ``tests/test_finish.py`` (a case just inside and just past each of the four limits), ``tests/test_lcl.py``.
+
+Characterisation within its share
+---------------------------------
+
+Rows R20, R22, R24 and R25 come from the review of the plan after the central cells, and were taken into the characteriser and the tests. Rows C10 to C15 come from reading the characterising code with small cases. The figures are those of ``python -m cimeta.characterize.run --workers 2`` on 2026-12-20 on an 8-core machine with little else running, against the CI run of 259cfc1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R20
+     - Characterisation of the library at both corners took 11,288 s of ngspice, about 94 minutes on two workers against a share of 20, because every table point and bisection trial simulated again the run of edges that leads to its state, and leakage states were read by transients.
+     - high
+     - A session simulates the run to each state once, lets it rest 3 ns, and starts every leakage state, table point, reference and trial from an operating point on nodesets taken from the run's end. A transient holds only the edges that it measures.
+     - ``python -m cimeta.characterize.run --workers 2``: 84 sessions, 1665 s of ngspice and 858 s of wall time for both corners, against 11,288 s of ngspice in the CI run of 259cfc1. ``python -m cimeta.compare`` against the Liberty of 259cfc1 (``doc/characterization.md``). ``tests/test_characterize.py`` runs a latch session in ngspice and matches the committed GATE to Q within 0.5%.
+   * - R22
+     - Settled starts alone leave the synchroniser at 0.38 of its cost at ss, still past the share.
+     - high
+     - Each session reads the kit's model library cut down to the two devices that the cells place (0.3 s against about 7 s), the runs to a state take a 10 ps largest step, and switching edges, references and trials a 3 ps largest step where the comparison with 1 ps held. Quiet edges keep 1 ps. The constraint bisections keep their trial counts, because the share was met without fewer trials.
+     - ``tests/test_kit.py`` simulates the extracted flop on the cut and on the whole library at both corners with every printed figure equal. The sequential cells' tables run again at 1 ps lie within their bounds of the 3 ps ones at both corners (``doc/characterization.md``). The stage times of the CI run on two cores (``taskset -c 0,1``).
+   * - R24
+     - At ss and 47.5 fF a correct synchroniser state moved by 5.3 mV between the end of its run and the operating point, so a check of 1 mV would refuse it.
+     - medium
+     - The run rests 3 ns after its last edge at the largest load, and a stored node or output may move by 1% of VDD.
+     - ``tests/test_characterize.py``: a node just inside and just past 1% (both orders of two moves), missing and garbled state lines, and the synchroniser's state (1, 0) at ss settled as it is (passes) and with its second slave and Q given the opposite levels (refused). Every state of the library is checked in each run.
+   * - R25
+     - The shares added up to the whole hour, and pytest took 237 s in CI against its share, 55 to 84 s of it reading the kit's hs Liberty whole.
+     - medium
+     - The tests read the kit cells that they compare against from a cut of each kit file (``cimeta/liberty_cut.py``), made once a run, and share one build of the layouts. The hs file is no longer read whole in pytest.
+     - ``tests/test_liberty_cut.py`` and ``tests/test_liberty.py``, where a cut hd cell equals the same cell read from the whole file. PYTESTRUN.
+   * - C10
+     - A low pulse shorter than its ramp was timed from start + R + p/2, while its trailing edge crosses 50% at start + R/2 + p, so its deadline was (R - p)/2 late. The flop's low pulse at ss and 0.25 ns stored a 1 in 330.0 ps with the late deadline and needs 350.6 ps with the right one.
+     - medium
+     - The deadline of a pulse timed from its trailing edge is the leading edge's 50% crossing plus the pulse width.
+     - ``tests/test_constraints.py`` runs trailing pulses in ngspice (1 ns ramp with 0.6 ns, 1.667 ns with 0.95 ns, 0.1 ns with 0.5 ns, 1 ns with 1.5 ns) and finds the deadline within 1 ps of CLK's crossing; it fails on the old line.
+   * - C11
+     - The window check of a sequential run searched the output's 99% crossing from the start of the run, so data cut short after the measured edge passed where the output had crossed that level earlier.
+     - medium
+     - The crossing is searched from the measured edge.
+     - ``tests/test_characterize.py``: an output that crossed 99% before the edge and whose data end 0.25 ns after its crossing is refused; it passes on the old code.
+   * - C12
+     - ``make publish`` depended on the phony characterize target, so it built, extracted and characterised everything again before it copied the views.
+     - low
+     - Publish copies what was built, fails where a built view is missing, and warns where a built view is older than its sources.
+     - ``tests/test_publish.py``.
+   * - C13
+     - ``cimeta/layout/lcl.py`` compared placement device names case by case (X1_N0 against x1_N0).
+     - low
+     - Names are compared as KLayout's reader writes them, and two schematic devices whose names differ only in case are refused.
+     - ``tests/test_lcl.py`` with a placed subcircuit in ``tests/cases/layout/``; it fails on the old code.
+   * - C14
+     - Three small changes to the measuring code went unseen by pytest: the pulse's peak on the wrong rail, a corner's Liberty assembled from the other corner's sessions, and the settled stop reversed.
+     - medium
+     - Short tests for each.
+     - ``tests/test_constraints.py`` runs high and low pulses in ngspice and requires each to reach its rail. ``tests/test_characterize.py`` assembles two corners from sessions of both, and runs an inverter session and a latch session in ngspice through the window check. Each test fails on its change; the reversed stop was tried in the combinational, switching and quiet decks.
+   * - C15
+     - The latch's D energy at 0.01 ns read 1.1894 fJ with behavioural sources that set no breakpoint, 1.1714 fJ at a 0.1 ps step, and 1.1651 fJ with pwl sources at 1 ps.
+     - low
+     - Inputs are pwl voltage sources again, so ngspice has a breakpoint at every corner, and the runs stop half a step off the grid as before.
+     - ``doc/characterization.md`` lists the change against 259cfc1 with its reason.

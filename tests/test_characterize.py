@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -277,17 +278,47 @@ def test_latch_value_needs_the_stored_level():
         cell.value("Q", {"D": 1, "GATE": 0})
 
 
-def test_sequence_deck_leads_up_to_the_measured_edge():
+LATCH_NETS = (["xdut.n", "xdut.k", "q"], ["xdut.n", "q"])
+
+
+def test_sequence_deck_settles_the_state_once_then_starts_the_measured_edge_from_its_operating_point():
     cell = latch()
     gate_rise = decks.Sequence([(0, 1), (0, 0), (1, 0), (1, 1)], 0, "GATE", "Q", True)
-    text = decks.sequence_deck(cell, corners.corner("tt_025C_1v80"), Path("x.spice"), [gate_rise], [0.01], [0.001], "data.txt")
-    assert "vgate GATE drive_gate 0\nbgate drive_gate 0 v = pwl(time, 0, {l_gate_0}, {s_gate_1}, {l_gate_0}, {s_gate_1+r_gate_1}, {l_gate_1}, {s_gate_2}, {l_gate_1}" in text
-    assert "alterparam s_gate_1 = 1e-10\n" in text and f"alterparam s_d_1 = {decks.START + decks.SPACING:.9g}\n" in text
-    assert f"alterparam s_gate_2 = {decks.START + 2 * decks.SPACING:.9g}\n" in text
-    assert "alterparam r_gate_2 = $&ramp" in text and "alterparam r_gate_1 = 8.33333333e-11" in text
-    assert "stop when v(Q) > 1.782 when time > $&ramp_end" in text
-    assert "let settled = ramp_end + (floor((settled - ramp_end) / 1e-12) + 1.5) * 1e-12" in text
-    assert "wrdata data.txt v(GATE) i(vgate) i(vvpwr) i(vvpb) v(Q)" in text
+    text = decks.sequence_deck(cell, corners.corner("tt_025C_1v80"), Path("x.spice"), [gate_rise], [0.01], [0.001], "data.txt",
+                               LATCH_NETS, 3e-12)
+    assert "vgate GATE 0 pwl(0 {l_gate_0} {s_gate_1} {l_gate_0} {s_gate_1+r_gate_1} {l_gate_1} 1 {l_gate_1})" in text
+    assert ".nodeset v(xdut.n)={ns_0} v(xdut.k)={ns_1} v(q)={ns_2}" in text
+    settle, rest = text.split("* settle state 0\n", 1)[1].split("\nreset\nop\n", 1)
+    quick = decks.QUICK * 1e-9 / 0.6
+    assert "alterparam ns_0 = 0\n" in settle and "alterparam l_gate_0 = 1.8\nalterparam s_gate_1 = 1e-10\n" in settle
+    assert f"alterparam s_d_1 = {decks.START + decks.SPACING:.9g}\n" in settle
+    stop = decks.START + decks.SPACING + quick + (math.floor(decks.REST / decks.PATH_STEP) + 0.5) * decks.PATH_STEP
+    assert f"stop when time > {stop:.9g}\ntran {decks.PATH_STEP:g} " in settle
+    assert "let node = v(xdut.k)[length(time) - 1]\nalterparam ns_1 = $&node" in settle
+    assert settle.rstrip().endswith('echo "path 0 $&node_0 $&node_1"\ndestroy all\nalterparam l_d_0 = 1.8\nalterparam s_d_1 = 1.001e-06\n'
+                                    "alterparam r_d_1 = 1e-12\nalterparam l_d_1 = 1.8\nalterparam l_gate_0 = 0\nalterparam s_gate_1 = 1.001e-06\n"
+                                    "alterparam r_gate_1 = 1e-12\nalterparam l_gate_1 = 0")
+    state, measured = rest.split("* GATE rise from D=1 GATE=0 stored=0, Q switches\n", 1)
+    assert 'let node_0 = v(xdut.n)\nlet node_1 = v(q)\necho "state 0 $&node_0 $&node_1"' in state
+    assert "alterparam s_gate_1 = 1e-10\nalterparam l_gate_1 = 1.8\n" in measured and "alterparam r_gate_1 = $&ramp" in measured
+    assert "alterparam s_d_1 = 1.001e-06" in measured
+    assert "stop when v(Q) > 1.782 when time > $&ramp_end\n    tran 3e-12 2e-08 0 3e-12" in measured
+    assert "let settled = ramp_end + (floor((settled - ramp_end) / 3e-12) + 1.5) * 3e-12" in measured
+    assert "wrdata data.txt v(GATE) i(vgate) i(vvpwr) i(vvpb) v(Q)" in measured
+
+
+def test_a_quiet_edge_keeps_the_short_step_and_a_leakage_state_writes_its_operating_point():
+    cell = latch()
+    quiet = decks.Sequence([(0, 1), (0, 0), (1, 0)], 0, "D")
+    held = decks.Sequence([(0, 1), (0, 0), (1, 0)], 0)
+    text = decks.sequence_deck(cell, corners.corner("tt_025C_1v80"), Path("x.spice"), [held, quiet], [0.01], [0.001, 0.0475], "data.txt",
+                               LATCH_NETS, 3e-12)
+    held_part, quiet_part = text.split("* settle state 1", 1)
+    assert held_part.split("* leakage at D=1 GATE=0 stored=0\n", 1)[1].count("\nop\n") == 1
+    assert "wrdata data.txt i(vvpwr) i(vvpb) v(Q)\ndestroy all" in held_part
+    assert "alterparam load = 0.0475p\n* settle state 0" in text and "alterparam load = 0.0475p\n* settle state 1" in text
+    assert f"alterparam load = 0.001p\n  reset\n  let settled = ramp_end + {decks.SETTLE + decks.STEP / 2:g}\n" in quiet_part
+    assert f"tran {decks.STEP:g} {decks.TIMEOUT:g} 0 {decks.STEP:g}" in quiet_part and "3e-12" not in quiet_part
 
 
 def sequence_block(times, gate, q, supply):
@@ -296,20 +327,20 @@ def sequence_block(times, gate, q, supply):
 
 
 def test_energy_of_a_sequence_counts_only_its_measured_edge(tmp_path, monkeypatch):
-    # A 2 mA pulse of 100 ps in the edges that lead up (GATE falling at 0.1 ns) and one on the measured GATE rise.
+    # A 2 mA pulse before the measured GATE rise, which the settled start never holds, and one on the edge.
     monkeypatch.setattr(run, "SLEWS", [0.06])
     monkeypatch.setattr(cells, "LOADS_PER_DRIVE", [0.01])
     cell, vdd = latch(), 1.8
     sequence = decks.Sequence([(0, 1), (0, 0), (1, 0), (1, 1)], 0, "GATE", "Q", True)
     job = run.SequenceJob(corners.corner("tt_025C_1v80"), cell, tmp_path, [sequence])
-    start = sequence.measured_start(cell)
+    start = decks.START
     ramp = 0.06e-9 / 0.6
     stop = start + 2 * ramp + decks.SETTLE + decks.STEP / 2
-    times = np.array(sorted({0.0, 0.1e-9, 0.15e-9, 0.2e-9, 0.25e-9, 0.3e-9, 0.35e-9, start, start + ramp, start + 1.5 * ramp,
+    times = np.array(sorted({0.0, 0.02e-9, 0.03e-9, 0.05e-9, 0.06e-9, start, start + ramp, start + 1.5 * ramp,
                              start + 2 * ramp, start + 2.5 * ramp, stop}))
-    gate = np.interp(times, [0.1e-9, 0.15e-9, start, start + ramp], [vdd, 0, 0, vdd])
+    gate = np.interp(times, [start, start + ramp], [0, vdd])
     q = np.interp(times, [start + ramp, start + 2 * ramp], [0, vdd])
-    supply = np.interp(times, [0.2e-9, 0.25e-9, 0.3e-9, 0.35e-9, start + ramp, start + 1.5 * ramp, start + 2 * ramp, start + 2.5 * ramp],
+    supply = np.interp(times, [0.02e-9, 0.03e-9, 0.05e-9, 0.06e-9, start + ramp, start + 1.5 * ramp, start + 2 * ramp, start + 2.5 * ramp],
                        [0, -2e-3, -2e-3, 0, 0, -2e-3, -2e-3, 0])
     job.data.write_text(sequence_block(times, gate, q, supply))
     [(found, blocks)] = job.parts()
@@ -323,17 +354,14 @@ def test_energy_of_a_sequence_counts_only_its_measured_edge(tmp_path, monkeypatc
 def leakage_job(tmp_path, q_end):
     sequence = decks.Sequence([(0, 1), (0, 0), (1, 0)], 0)
     job = run.SequenceJob(corners.corner("tt_025C_1v80"), latch(), tmp_path, [sequence])
-    times = np.linspace(0, 2e-9, 21)
-    current = np.where(times > 1.5e-9, -3e-10, -5e-10)
-    rows = "\n".join(f"{t:.9e} {i:.9e} 0 {q_end:.9e}" for t, i in zip(times, current))
-    job.data.write_text("time i(vvpwr) i(vvpb) v(Q)\n" + rows + "\n")
+    job.data.write_text(f"vpwr i(vvpwr) i(vvpb) v(Q)\n1.8 -3e-10 -2e-11 {q_end:.9e}\n")
     return job, sequence
 
 
-def test_leakage_of_a_held_state_is_the_mean_over_the_end(tmp_path):
+def test_leakage_of_a_held_state_is_its_operating_point_current(tmp_path):
     job, sequence = leakage_job(tmp_path, 0.0)
     [(found, blocks)] = job.parts()
-    assert run.held_current(job, found, blocks[0]) == pytest.approx(3e-10)
+    assert run.held_current(job, found, blocks[0]) == pytest.approx(3.2e-10)
 
 
 def test_a_leakage_state_whose_value_was_lost_fails(tmp_path):
@@ -347,7 +375,7 @@ def quiet_job(tmp_path, monkeypatch, q_peak, stop_short=0.0):
     monkeypatch.setattr(run, "SLEWS", [0.06])
     sequence = decks.Sequence([(0, 1), (0, 0), (1, 0)], 0, "D")
     job = run.SequenceJob(corners.corner("tt_025C_1v80"), latch(), tmp_path, [sequence])
-    start = sequence.measured_start(job.cell)
+    start = decks.START
     stop = decks.ramp_end(0.06, start) + decks.SETTLE + decks.STEP / 2 - stop_short
     times = np.array([0.0, start, start + 0.1e-9, start + 0.2e-9, stop])
     d = np.interp(times, [start, start + 0.1e-9], [0, 1.8])
@@ -438,7 +466,7 @@ def test_a_flop_run_waits_after_its_first_edge_and_a_latch_run_does_not():
     edges = decks.edges_of(flop(), path)
     assert [start for start, _, _ in edges["CLK"]] == [decks.START, decks.START + 2 * decks.SPACING + decks.FIRST_WAIT["cimeta_dff_1"]]
     assert edges["D"][0][0] == pytest.approx(decks.START + decks.SPACING + decks.FIRST_WAIT["cimeta_dff_1"])
-    assert decks.Sequence(path, 1, "CLK").measured_start(flop()) == edges["CLK"][1][0]
+    assert decks.Sequence(path, 1, "CLK").run == path[:-1] and decks.Sequence(path, 1).run == path
     latch_edges = decks.edges_of(latch(), [(0, 1), (0, 0), (1, 0)])
     assert (latch_edges["GATE"][0][0], latch_edges["D"][0][0]) == (decks.START, decks.START + decks.SPACING)
 
@@ -572,7 +600,6 @@ def test_sync_runs_wait_after_the_second_clock_rise():
     wait = decks.FIRST_WAIT["cimeta_sync2_1"]
     assert [start for start, _, _ in edges["CLK"]] == pytest.approx(
         [decks.START, decks.START + 2 * decks.SPACING, decks.START + 3 * decks.SPACING, decks.START + 4 * decks.SPACING + wait])
-    assert decks.Sequence(path, (0, 1)).measured_start(cell) == pytest.approx(decks.START + 4 * decks.SPACING + wait)
     # a flop run still waits after its first step, and a latch run, whose operating point may settle it, never
     assert decks.known_step(flop(), [(1, 0), (1, 1), (0, 1), (0, 0)]) == 1
     assert decks.known_step(latch(), [(0, 1), (0, 0), (1, 0)]) == 0
@@ -631,3 +658,174 @@ def test_a_chosen_corner_writes_its_own_liberty_alone(tmp_path, corner, verilog)
     run.write_outputs([], [], tmp_path, [corners.corner(corner)])
     assert sorted(path.name for path in (tmp_path / "lib").iterdir()) == [f"cimeta_{corner}.lib"]
     assert (tmp_path / "verilog" / "cimeta.v").is_file() is verilog
+
+
+# SETTLED STATES
+def test_state_nets_are_the_inner_nets_and_outputs_and_the_checked_ones_the_stored_nodes():
+    text = (cells.ROOT / "build" / "extracted" / "cimeta_latch_1.spice").read_text()
+    given, checked = decks.state_nets(latch(), text)
+    assert checked == ["xdut.n", "q"]
+    assert given[-1] == "q" and {"xdut.n", "xdut.dn", "xdut.gn", "xdut.gp", "xdut.k"} <= set(given)
+    assert not {"xdut.vpwr", "xdut.d", "xdut.gate", "xdut.q"} & set(given)
+
+
+def test_a_netlist_without_a_stored_node_is_refused():
+    text = (cells.ROOT / "build" / "extracted" / "cimeta_latch_1.spice").read_text().replace(" n ", " renamed ")
+    with pytest.raises(ValueError, match="cimeta_latch_1: no net n in the extracted netlist"):
+        decks.state_nets(latch(), text)
+
+
+@pytest.mark.parametrize("move, refused", [(0.0099, False), (0.0101, True)])
+def test_a_stored_node_may_move_just_under_one_percent_of_vdd(move, refused):
+    at_end, settled = [1.8, 0.0], [1.8 - move * 1.8, 0.0]
+    if refused:
+        with pytest.raises(RuntimeError, match=r"latch, tt, D rise: xdut.n was 1.8 V at the end of its run and 1.7818"):
+            decks.check_state("latch, tt, D rise", ["xdut.n", "q"], at_end, settled, 1.8)
+    else:
+        assert decks.check_state("latch, tt, D rise", ["xdut.n", "q"], at_end, settled, 1.8) == pytest.approx(move * 1.8)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_largest_move_is_reported_in_either_order(order):
+    names, at_end, settled = ["xdut.n", "q"], [0.0, 1.8], [0.005, 1.78]
+    if order:
+        names, at_end, settled = names[::-1], at_end[::-1], settled[::-1]
+    with pytest.raises(RuntimeError, match="q was 1.8 V"):
+        decks.check_state("where", names, at_end, settled, 1.8)
+    assert decks.check_state("where", names, at_end, settled, 2.4) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("path 0 1.8 0\n", "no state line for state 0"),
+    ("state 0 1.8 0\n", "no path line for state 0"),
+    ("path 0 1.8 0\nstate 0 1.8\n", "does not hold 2 finite voltages"),
+    ("path 0 1.8 0\nstate 0 1.8 nan\n", "does not hold 2 finite voltages"),
+    ("path 0 1.8 0\nstate 0 1.8 high\n", "is not a row of voltages"),
+    ("path 0 1.8 0\npath 0 1.8 0\nstate 0 1.8 0\n", "a second path line for state 0"),
+    ("path 0 1.8 0\nstate 0 1.8 0\npath 1 1.8 0\n", "path of state 1, which the session does not hold"),
+])
+def test_missing_or_garbled_state_lines_are_refused(text, message):
+    with pytest.raises(ValueError, match=message):
+        decks.read_states(text, ["0"], 2)
+
+
+def test_state_lines_are_read_by_key():
+    text = "trial x\npath 0 1.79 0.01\nstate 0 1.8 0\nstate setup_d_rise 0 1.8\npath setup_d_rise 0.02 1.7\n"
+    assert decks.read_states(text, ["0", "setup_d_rise"], 2) == {"0": ([1.79, 0.01], [1.8, 0.0]),
+                                                                "setup_d_rise": ([0.02, 1.7], [0.0, 1.8])}
+
+
+def test_the_window_of_a_sequence_is_timed_from_its_measured_edge(tmp_path, monkeypatch):
+    # Q crossed its 99% level once before the measured edge; after the edge it reaches it at 1.2 ns, and the
+    # data end 0.25 ns later, short of the settling time.
+    job = run.SequenceJob(corners.corner("tt_025C_1v80"), latch(), tmp_path, [])
+    times = np.array([0.0, 0.1e-9, 0.3e-9, 1.0e-9, 1.1e-9, 1.2e-9, 1.45e-9])
+    output = np.interp(times, [0.0, 0.1e-9, 0.3e-9, 1.0e-9, 1.2e-9], [0.0, 1.8, 0.0, 0.0, 1.8])
+    gate = np.interp(times, [1.0e-9, 1.1e-9], [0.0, 1.8])
+    with pytest.raises(RuntimeError, match="cut short at 1.45e-09 s, where the deck stops at 1.498e-09 s"):
+        run.settled_end(job, 0.06, times, gate, output, "rise", "rise", start=1.0e-9)
+    longer = np.append(times, 1.5e-9)
+    assert run.settled_end(job, 0.06, longer, np.append(gate, 1.8), np.append(output, 1.8), "rise", "rise", start=1.0e-9) \
+        == pytest.approx(1.498e-9)
+
+
+def test_each_corner_is_assembled_from_its_own_sessions(tmp_path, monkeypatch):
+    tt, ss = corners.corner("tt_025C_1v80"), corners.corner("ss_100C_1v60")
+    inverter, flop_cell = cells.schematic("cimeta_inv_2"), flop()
+    done = [run.Job(tt, inverter, tmp_path / "a"), run.Job(ss, inverter, tmp_path / "b"),
+            run.SequenceJob(ss, flop_cell, tmp_path / "c"), run.SequenceJob(tt, flop_cell, tmp_path / "d")]
+    seen = []
+
+    def assemble(cell, corner, jobs, build):
+        seen.append((corner.name, cell.name, [job.folder.name for job in jobs]))
+        return liberty.Cell(cell.name, 1.0)
+
+    monkeypatch.setattr(run, "assemble", assemble)
+    monkeypatch.setattr(run, "assemble_sequential", assemble)
+    monkeypatch.setattr(run, "filler", lambda name, build: liberty.Cell(name, 1.0))
+    monkeypatch.setattr(liberty, "write", lambda library, path: None)
+    monkeypatch.setattr(run.verilog, "write", lambda library, path, point: None)
+    run.write_outputs([inverter, flop_cell], done, tmp_path, [tt, ss])
+    assert seen == [("tt_025C_1v80", "cimeta_inv_2", ["a"]), ("tt_025C_1v80", "cimeta_dff_1", ["d"]),
+                    ("ss_100C_1v60", "cimeta_inv_2", ["b"]), ("ss_100C_1v60", "cimeta_dff_1", ["c"])]
+
+
+def ngspice_job(tmp_path, cell, corner, sequences):
+    netlist = cells.ROOT / "build" / "extracted" / f"{cell.name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}; run signoff extract first")
+    job = run.SequenceJob(corner, cell, tmp_path / "session", sequences)
+    job.models = kit.cut_models(corner.process, kit.devices_of(netlist.read_text()), tmp_path / "models.spice")
+    return job, netlist
+
+
+def test_a_latch_session_settles_its_state_and_measures_as_the_committed_liberty(tmp_path, monkeypatch):
+    # One slew and load of the committed table (0.06 ns, 5.5 fF), a leakage state, a quiet edge and a switching
+    # edge from it, run in ngspice.
+    monkeypatch.setattr(run, "SLEWS", [0.06])
+    monkeypatch.setattr(cells, "LOADS_PER_DRIVE", [0.0055])
+    cell, corner = latch(), corners.corner("tt_025C_1v80")
+    held = decks.Sequence([(0, 1), (0, 0), (1, 0)], 0)
+    quiet = decks.Sequence([(0, 1), (0, 0), (1, 0), (0, 0)], 0, "D")
+    gate = decks.Sequence([(0, 1), (0, 0), (1, 0), (1, 1)], 0, "GATE", "Q", True)
+    job, netlist = ngspice_job(tmp_path, cell, corner, [held, quiet, gate])
+    run.run(job, netlist)
+    assert run.settled_states(job) < 0.001 * corner.vdd
+    (_, held_blocks), (_, quiet_blocks), (_, gate_blocks) = job.parts()
+    assert 1e-12 < run.held_current(job, held, held_blocks[0]) < 1e-9
+    assert run.quiet_points(job, quiet, quiet_blocks, 0.0, 0.0)[0] == "fall"
+    edge, out_edge, points = run.sequence_points(job, gate, gate_blocks, 0.0, 0.0)
+    committed = liberty.read(cells.ROOT / "lib" / "cimeta_tt_025C_1v80.lib")
+    arc = next(timing for pin in next(found for found in committed.cells if found.name == cell.name).pins
+               for timing in pin.timing if timing.related_pin == "GATE" and timing.timing_type == "rising_edge")
+    assert (arc.cell_rise.index_1[2], arc.cell_rise.index_2[3]) == (0.06, 0.0055)
+    table = arc.cell_rise.values[2][3]
+    assert (edge, out_edge) == ("rise", "rise")
+    assert abs(points[0, 0]["delay"] - table) <= max(0.005 * table, 0.0005)
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_a_state_whose_second_slave_holds_the_other_value_is_refused(tmp_path, flipped):
+    # The synchroniser holding (1, 0) with CLK low at ss, settled at 47.5 fF. A copy of the deck gives the second
+    # slave's loop and Q the opposite levels as nodesets, and its operating point keeps them.
+    cell, corner = sync(), corners.corner("ss_100C_1v60")
+    path = next(path for (vector, stored), path in cell.reached().items() if vector == (0, 0) and stored == (1, 0))
+    job, netlist = ngspice_job(tmp_path, cell, corner, [decks.Sequence(path, (1, 0))])
+    deck = job.deck
+    given = decks.state_nets(cell, netlist.read_text())[0]
+
+    def flipping_deck(netlist):
+        text = deck(netlist)
+        if not flipped:
+            return text
+        lines = [f"let node = {corner.vdd:g} - v({net})[length(time) - 1]\nalterparam ns_{given.index(net)} = $&node"
+                 for net in ("xdut.x2_slave_n", "xdut.x2_x2_m", "xdut.x2_slave_k", "q")]
+        return text.replace('echo "path 0', "\n".join(lines) + '\necho "path 0', 1)
+
+    job.deck = flipping_deck
+    run.run(job, netlist)
+    if flipped:
+        with pytest.raises(RuntimeError, match=r"cimeta_sync2_1, ss_100C_1v60, leakage state D = 0, CLK = 0, stored \(1, 0\): "
+                                               r"(xdut.x2_slave_n|q) was"):
+            run.settled_states(job)
+    else:
+        assert run.settled_states(job) < 0.001 * corner.vdd
+
+
+def test_an_inverter_session_measures_as_the_committed_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "SLEWS", [0.06])
+    monkeypatch.setattr(cells, "LOADS_PER_DRIVE", [0.0055])
+    cell, corner = cells.schematic("cimeta_inv_2"), corners.corner("tt_025C_1v80")
+    netlist = cells.ROOT / "build" / "extracted" / "cimeta_inv_2.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist at {netlist}; run signoff extract first")
+    job = run.Job(corner, cell, tmp_path / "session", [("A", "rise", {}, "Y")], [{"A": 0}, {"A": 1}])
+    job.models = kit.cut_models(corner.process, kit.devices_of(netlist.read_text()), tmp_path / "models.spice")
+    run.run(job, netlist)
+    leakage, [blocks] = job.parts()
+    out_edge, points = run.arc_points(job, job.arcs[0], blocks, *run.leakage_currents(leakage))
+    committed = liberty.read(cells.ROOT / "lib" / "cimeta_tt_025C_1v80.lib")
+    arc = next(pin for pin in next(found for found in committed.cells if found.name == cell.name).pins if pin.name == "Y").timing[0]
+    assert (arc.cell_fall.index_1[2], arc.cell_fall.index_2[3]) == (0.06, 0.011)
+    table = arc.cell_fall.values[2][3]
+    assert out_edge == "fall" and abs(points[0, 0]["delay"] - table) <= max(0.005 * table, 0.0005)

@@ -1,9 +1,10 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from cimeta.characterize import cells, constraints, corners, decks
+from cimeta.characterize import cells, constraints, corners, decks, measure
 from cimeta.characterize.constraints import Race, Table, Trial
 
 VDD = 1.8
@@ -231,12 +232,15 @@ def test_setup_deck_places_the_gate_after_the_data_and_stops_half_a_step_off_the
     cell = cells.schematic("cimeta_latch_1")
     race = constraints.latch_races(cell, "Q")[0]
     corner = corners.corner("tt_025C_1v80")
-    text = constraints.constraint_deck(cell, corner, Path("x.spice"), [Table("setup_d_rise", race, [0.01], [0.25])], 0.00025)
-    assert "let second_at = first_at + gap" in text and "alterparam s_d_1 = $&first_start" in text
-    assert "alterparam s_gate_1 = $&second_start" in text and "alterparam l_gate_1 = 0" in text
-    assert "let deadline = timer_at + 1.1 * reference_setup_d_rise_0" in text
-    assert "let stop_at = edges_end + (floor((stop_at - edges_end) / 1e-12) + 1.5) * 1e-12" in text
-    assert text.index("stop when time > $&stop_at") < text.index(f"tran 1e-12 {decks.TIMEOUT:g} 0 1e-12\n  let last")
+    nets = (["xdut.n", "q"], ["xdut.n", "q"])
+    text = constraints.constraint_deck(cell, corner, Path("x.spice"), [Table("setup_d_rise", race, [0.01], [0.25])], 0.00025, nets, 3e-12)
+    settle, rest = text.split("* settle state setup_d_rise\n", 1)[1].split('echo "state setup_d_rise $&node_0 $&node_1"', 1)
+    assert f"tran {decks.PATH_STEP:g} " in settle and "\nop\n" in settle
+    assert "let second_at = first_at + gap" in rest and "alterparam s_d_1 = $&first_start" in rest
+    assert "alterparam s_gate_1 = $&second_start" in rest and "alterparam l_gate_1 = 0" in rest
+    assert "let deadline = timer_at + 1.1 * reference_setup_d_rise_0" in rest
+    assert "let stop_at = edges_end + (floor((stop_at - edges_end) / 3e-12) + 1.5) * 3e-12" in rest
+    assert rest.index("stop when time > $&stop_at") < rest.index(f"tran 3e-12 {decks.TIMEOUT:g} 0 3e-12\n  let last")
     assert f"repeat {constraints.COLD_STEPS}" in text
 
 
@@ -279,18 +283,51 @@ def test_flop_hold_reference_puts_the_data_edge_after_the_clock():
     cell = flop()
     corner = corners.corner("tt_025C_1v80")
     race = next(race for race in constraints.flop_races(cell, "Q") if race.kind == "hold")
-    text = constraints.constraint_deck(cell, corner, Path("x.spice"), [Table("hold_d_fall", race, [0.01], [0.25])], 0.00025)
+    text = constraints.constraint_deck(cell, corner, Path("x.spice"), [Table("hold_d_fall", race, [0.01], [0.25])], 0.00025,
+                                       (["q"], ["q"]))
     reference = text.split("* hold_d_fall reference at 0.01 ns", 1)[1]
     assert f"let gap = {constraints.REFERENCE_GAP:g}\n" in reference
-    assert "alterparam s_clk_3 = $&first_start" in reference and "alterparam s_d_2 = $&second_start" in reference
+    assert "alterparam s_clk_1 = $&first_start" in reference and "alterparam s_d_1 = $&second_start" in reference
     assert "let timer_at = first_at" in reference
 
 
-def test_a_low_pulse_is_timed_from_its_trailing_edge():
+def pulse_run(tmp_path, race, ramp, pulse):
+    """The race's pulse alone on the flop's sources into resistors, from the state before it: (timer_at, time, CLK)."""
     cell = flop()
-    race = next(race for race in constraints.flop_races(cell, "Q") if race.timer == "trailing")
-    lines = constraints.place_lines(cell, race, 0.1e-9, 0.0, VDD, "")
-    assert lines.index("let timer_at = trail_at + lead_ramp / 2") > lines.index("let edges_end = trail_at + lead_ramp")
+    slots = constraints.race_slots(cell, race)
+    lines = ["* pulse stimulus", f".param vdd={VDD:g}", *decks.slot_sources(cell, slots),
+             *(f"r{pin.lower()} {pin} 0 1meg" for pin in cell.inputs), ".control",
+             *decks.set_slots(cell, [race.path[-1]], {pin: [] for pin in cell.inputs}, slots, VDD),
+             f"let gap = {pulse:g}", *constraints.place_lines(cell, race, ramp, 0.0, VDD, ""),
+             'echo "timer $&timer_at"', "reset", f"tran 1p {decks.START + 2 * ramp + pulse + 0.5e-9:g}",
+             f"wrdata {tmp_path / 'clk.txt'} v(CLK)", "quit", ".endc", ".end", ""]
+    deck = tmp_path / "pulse.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0 and "rror" not in result.stdout, result.stdout + result.stderr
+    timer = next(float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("timer "))
+    data = np.loadtxt(tmp_path / "clk.txt")
+    return timer, data[:, 0], data[:, 1]
+
+
+# A pulse under half its ramp never reaches half the swing (a 1 ns ramp and 0.5 ns pulse just touches it), so
+# the shortest case here is 0.6 ns; 0.95 ns on the 1 ns transition's ramp is where a table point lay.
+@pytest.mark.parametrize("ramp, pulse", [(1e-9, 0.6e-9), (1e-9 / 0.6, 0.95e-9), (0.1e-9, 0.5e-9), (1e-9, 1.5e-9)])
+def test_a_low_pulse_is_timed_from_its_trailing_edge_where_the_clock_crosses_half(tmp_path, ramp, pulse):
+    race = next(race for race in constraints.flop_races(flop(), "Q") if race.timer == "trailing")
+    timer, time, clock = pulse_run(tmp_path, race, ramp, pulse)
+    bottom = int(np.argmin(clock))
+    trailing = measure.crossing(time[bottom:], clock[bottom:], VDD / 2, "rise")
+    assert abs(timer - trailing) <= 1e-12
+
+
+@pytest.mark.parametrize("edge, old", [("rise", 1), ("fall", 0)])
+def test_a_pulse_reaches_the_rail_it_heads_for(tmp_path, edge, old):
+    race = next(race for race in constraints.flop_races(flop(), "Q") if race.kind == "pulse" and race.edge == edge and race.old == old)
+    _, time, clock = pulse_run(tmp_path, race, 0.1e-9, 0.5e-9)
+    rest, peak = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    assert clock[0] == pytest.approx(rest) and clock[-1] == pytest.approx(rest)
+    assert (np.max(clock) if edge == "rise" else np.min(clock)) == pytest.approx(peak, abs=1e-3)
 
 
 @pytest.mark.parametrize("deadline, refused", [(5.08728e-9, False), (5.08728e-9 * (1 + 3 * constraints.PRINTED), True)])
@@ -359,8 +396,10 @@ def test_each_sync_race_moves_only_its_observed_stage(kind, edge, old):
 def test_sync_setup_deck_reads_mid():
     cell = sync()
     race = next(race for race in constraints.chain_races(cell, "Q") if race.kind == "setup")
-    text = constraints.constraint_deck(cell, corners.corner("tt_025C_1v80"), Path("x.spice"), [Table("setup_d_rise_mid", race, [0.01], [0.01])], 0.00025)
-    assert "let last = v(xdut.mid)[length(time) - 1]" in text and "v(Q)" not in text.split(".control", 1)[1]
+    text = constraints.constraint_deck(cell, corners.corner("tt_025C_1v80"), Path("x.spice"), [Table("setup_d_rise_mid", race, [0.01], [0.01])],
+                                       0.00025, (["xdut.mid", "q"], ["xdut.mid", "q"]))
+    searched = text.split('echo "state setup_d_rise_mid', 1)[1]
+    assert "let last = v(xdut.mid)[length(time) - 1]" in searched and "v(q)" not in searched.lower()
 
 
 def test_chain_races_need_a_net_for_every_stage_but_the_last(monkeypatch):

@@ -116,11 +116,11 @@ module cimeta_latch_1 (D, GATE, Q);
   buf (Q, IQ);
 
   specify
-    (D => Q) = (0.2274, 0.2485);
-    (posedge GATE => (Q +: D)) = (0.2730, 0.2666);
-    $setuphold(negedge GATE, posedge D, 0.0077, -0.0045, notifier, , , GATE_delayed, D_delayed);
+    (D => Q) = (0.2275, 0.2485);
+    (posedge GATE => (Q +: D)) = (0.2732, 0.2667);
+    $setuphold(negedge GATE, posedge D, 0.0083, -0.0045, notifier, , , GATE_delayed, D_delayed);
     $setuphold(negedge GATE, negedge D, 0.0720, -0.0690, notifier, , , GATE_delayed, D_delayed);
-    $width(posedge GATE, 0.0940, 0, notifier);
+    $width(posedge GATE, 0.0943, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -163,10 +163,10 @@ module cimeta_dff_1 (D, CLK, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2965, 0.2586);
-    $setuphold(posedge CLK, posedge D, 0.0400, -0.0222, notifier, , , CLK_delayed, D_delayed);
+    (posedge CLK => (Q +: D)) = (0.2967, 0.2587);
+    $setuphold(posedge CLK, posedge D, 0.0400, -0.0198, notifier, , , CLK_delayed, D_delayed);
     $setuphold(posedge CLK, negedge D, 0.1200, -0.0227, notifier, , , CLK_delayed, D_delayed);
-    $width(posedge CLK, 0.0887, 0, notifier);
+    $width(posedge CLK, 0.0890, 0, notifier);
     $width(negedge CLK, 0.2120, 0, notifier);
   endspecify
 endmodule
@@ -235,11 +235,11 @@ module cimeta_sync2_1 (D, CLK, Q);
   buf (Q, IQ2);
 
   specify
-    (posedge CLK => (Q +: IQ1)) = (0.2975, 0.2597);
-    $setuphold(posedge CLK, posedge D, 0.0390, -0.0230, notifier, , , CLK_delayed, D_delayed);
-    $setuphold(posedge CLK, negedge D, 0.1160, -0.0227, notifier, , , CLK_delayed, D_delayed);
+    (posedge CLK => (Q +: IQ1)) = (0.2977, 0.2599);
+    $setuphold(posedge CLK, posedge D, 0.0390, -0.0222, notifier, , , CLK_delayed, D_delayed);
+    $setuphold(posedge CLK, negedge D, 0.1160, -0.0222, notifier, , , CLK_delayed, D_delayed);
     $width(posedge CLK, 0.0892, 0, notifier);
-    $width(negedge CLK, 0.2120, 0, notifier);
+    $width(negedge CLK, 0.2160, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

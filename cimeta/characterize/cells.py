@@ -131,6 +131,13 @@ class Chain(Flop):
         return found
 
 
+# Labelled nets that hold a stored value; each settled state must keep them where its run left them.
+STORED_NODES = {
+    "cimeta_latch_1": ("n",),
+    "cimeta_dff_1": ("master_n", "slave_n"),
+    "cimeta_sync2_1": ("x1_master_n", "x1_slave_n", "mid", "x2_master_n", "x2_slave_n"),
+}
+
 SEQUENTIAL = {
     "cimeta_latch_1": Latch(enable="GATE", data_in="D"),
     "cimeta_dff_1": Flop(clocked_on="CLK", next_state="D"),
@@ -168,6 +175,10 @@ class Cell:
         if self.name in LOADS:
             return list(LOADS[self.name])
         return [round(load * self.drive, 6) for load in LOADS_PER_DRIVE]
+
+    @property
+    def stored_nodes(self):
+        return STORED_NODES.get(self.name, ())
 
     def charged_by_supplies(self, output):
         return output not in PASSED.get(self.name, ())

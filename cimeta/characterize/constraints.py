@@ -226,23 +226,19 @@ def resolution(table, point):
 
 # RACE STIMULUS
 def race_slots(cell, race):
-    """{pin: number of edges} that the race's run of vectors and its two racing edges need."""
+    """{pin: number of edges} that the race's run of vectors, or its two racing edges, need."""
     slots = {pin: len(edges) for pin, edges in decks.edges_of(cell, list(race.path)).items()}
-    slots[race.related] += 1
-    slots[race.pin] += 1
-    return slots
-
-
-def race_start(cell, race):
-    """The time after which the racing edges may begin, past the edges that set the state."""
-    return decks.step_start(cell, len(race.path), race.path)
+    racing = {pin: 0 for pin in cell.inputs}
+    racing[race.related] += 1
+    racing[race.pin] += 1
+    return {pin: max(slots[pin], racing[pin], 1) for pin in cell.inputs}
 
 
 def place_lines(cell, race, related_ramp, constrained_ramp, vdd, indent):
-    """ngspice lines that place the racing edges for the vector gap, and set timer_at and edges_end."""
+    """ngspice lines that place the racing edges for the vector gap from the settled state before the race,
+    and set timer_at and edges_end."""
     before = dict(zip(cell.inputs, race.path[-1]))
-    used = {pin: len(edges) for pin, edges in decks.edges_of(cell, list(race.path)).items()}
-    start = race_start(cell, race)
+    start = decks.START
     lines = []
 
     def put(pin, slot, start_name, ramp_value, level):
@@ -251,7 +247,7 @@ def place_lines(cell, race, related_ramp, constrained_ramp, vdd, indent):
                 f"alterparam {names[2]} = {level}"]
 
     if race.kind == "pulse":
-        pin, slot = race.pin, used[race.pin] + 1
+        pin = race.pin
         peak = vdd if race.edge == "rise" else 0.0
         rest = vdd * before[pin]
         lines += ["let pulse = gap",
@@ -271,17 +267,19 @@ def place_lines(cell, race, related_ramp, constrained_ramp, vdd, indent):
                   f"  let trail_at = {start:.9g} + pulse",
                   "end",
                   "let edges_end = trail_at + lead_ramp",
-                  *(["let timer_at = trail_at + lead_ramp / 2"] if race.timer == "trailing" else []),
-                  f"alterparam {decks.slot_names(pin, slot)[0]} = $&lead_at",
-                  f"alterparam {decks.slot_names(pin, slot)[1]} = $&lead_ramp",
-                  f"alterparam {decks.slot_names(pin, slot)[2]} = $&top",
-                  f"alterparam {decks.slot_names(pin, slot + 1)[0]} = $&trail_at",
-                  f"alterparam {decks.slot_names(pin, slot + 1)[1]} = $&lead_ramp",
-                  f"alterparam {decks.slot_names(pin, slot + 1)[2]} = {rest:g}"]
+                  # Both edges have the leading edge's slope, so the trailing edge crosses half its swing the
+                  # pulse after the leading one, also where a short pulse turns back before its rail.
+                  *([f"let timer_at = {start + related_ramp / 2:.9g} + pulse"] if race.timer == "trailing" else []),
+                  f"alterparam {decks.slot_names(pin, 1)[0]} = $&lead_at",
+                  f"alterparam {decks.slot_names(pin, 1)[1]} = $&lead_ramp",
+                  f"alterparam {decks.slot_names(pin, 1)[2]} = $&top",
+                  f"alterparam {decks.slot_names(pin, 2)[0]} = $&trail_at",
+                  f"alterparam {decks.slot_names(pin, 2)[1]} = $&lead_ramp",
+                  f"alterparam {decks.slot_names(pin, 2)[2]} = {rest:g}"]
         return [indent + line for line in lines]
 
-    constrained = (race.pin, used[race.pin] + 1, constrained_ramp, vdd * (race.edge == "rise"))
-    related = (race.related, used[race.related] + 1, related_ramp, vdd * (race.related_edge == "rise"))
+    constrained = (race.pin, 1, constrained_ramp, vdd * (race.edge == "rise"))
+    related = (race.related, 1, related_ramp, vdd * (race.related_edge == "rise"))
     first, second = (constrained, related) if race.kind == "setup" else (related, constrained)
     lines += [f"let first_at = {start + first[2] / 2:.9g}",
               f"if {second[2] / 2 - first[2] / 2:.9g} - gap gt 0",
@@ -301,7 +299,7 @@ def place_lines(cell, race, related_ramp, constrained_ramp, vdd, indent):
     return [indent + line for line in lines]
 
 
-def run_lines(race, vdd, reference, indent):
+def run_lines(race, vdd, reference, indent, step=decks.STEP):
     """Transient to SETTLE after the later of the deadline and the racing edges' end, then the verdict."""
     lines = [f"let deadline = timer_at + {1 + PUSH_OUT:g} * {reference}",
              "let stop_at = edges_end",
@@ -309,11 +307,11 @@ def run_lines(race, vdd, reference, indent):
              "  let stop_at = deadline",
              "end",
              f"let stop_at = stop_at + {SETTLE:g}",
-             decks.snap("stop_at", "edges_end"),
+             decks.snap("stop_at", "edges_end", step=step),
              "reset",
              "delete all",
              "stop when time > $&stop_at",
-             f"tran {decks.STEP:g} {decks.TIMEOUT:g} 0 {decks.STEP:g}"]
+             f"tran {step:g} {decks.TIMEOUT:g} 0 {step:g}"]
     return [indent + line for line in lines] + verdict_lines(race, vdd, f"v({race.observed})", indent)
 
 
@@ -322,7 +320,7 @@ def timer_slews(table):
     return table.constrained if table.race.timer == "constrained" and table.constrained else table.related
 
 
-def reference_lines(cell, table, vdd):
+def reference_lines(cell, table, vdd, step=decks.STEP):
     """Runs with the racing edges REFERENCE_GAP apart in the order that stores the new value, which give the
     delay from the timer edge for each of its transitions."""
     race = table.race
@@ -340,9 +338,9 @@ def reference_lines(cell, table, vdd):
                   "reset",
                   "delete all",
                   f"stop when {done} when time > $&edges_end",
-                  f"tran {decks.STEP:g} {decks.TIMEOUT:g} 0 {decks.STEP:g}",
+                  f"tran {step:g} {decks.TIMEOUT:g} 0 {step:g}",
                   f"let settled = time[length(time) - 1] + {SETTLE:g}",
-                  decks.snap("settled", "edges_end"),
+                  decks.snap("settled", "edges_end", step=step),
                   "delete all",
                   "stop when time > $&settled",
                   "resume",
@@ -354,8 +352,8 @@ def reference_lines(cell, table, vdd):
     return lines
 
 
-def table_lines(cell, table, vdd):
-    lines = reference_lines(cell, table, vdd)
+def table_lines(cell, table, vdd, step=decks.STEP):
+    lines = reference_lines(cell, table, vdd, step)
     race = table.race
     for number, point in enumerate(table.points()):
         row, column = point
@@ -366,29 +364,33 @@ def table_lines(cell, table, vdd):
         reference = f"reference_{table.key}_{timer_slews(table).index(timed)}"
 
         def trial(indent, related=related, constrained=constrained, reference=reference):
-            return place_lines(cell, race, related, constrained, vdd, indent) + run_lines(race, vdd, reference, indent)
+            return place_lines(cell, race, related, constrained, vdd, indent) + run_lines(race, vdd, reference, indent, step)
 
         lines += search_lines(table.key, number, guess, width, steps, trial)
     return lines
 
 
-def constraint_deck(cell, corner, netlist, tables, load):
-    """One session that runs the references and every bisection of the tables, in order."""
+def constraint_deck(cell, corner, netlist, tables, load, nets, step=decks.STEP, models=None):
+    """One session that, for each table, settles the state before its race once, then runs the references and
+    every bisection from the operating point on the nodesets that it leaves."""
     vdd = corner.vdd
+    given, checked = nets
     slots = {pin: max(race_slots(cell, table.race)[pin] for table in tables) for pin in cell.inputs}
     lines = [
-        decks.header(f"{cell.name} {len(tables)} constraint tables, {corner.name}", cell, corner, netlist),
+        decks.header(f"{cell.name} {len(tables)} constraint tables, {corner.name}", cell, corner, netlist, models),
         f".param load={load}p",
         *decks.slot_sources(cell, slots),
+        *decks.nodeset_lines(given),
         *(f"cload_{output.lower()} {output} 0 {{load}}" for output in cell.outputs),
         decks.instance(cell),
         ".control",
     ]
     for table in tables:
         race = table.race
-        edges = decks.edges_of(cell, list(race.path))
-        lines += [f"* {race.name}", *decks.set_slots(cell, list(race.path), edges, slots, vdd)]
-        lines += table_lines(cell, table, vdd)
+        lines += [f"* {race.name}",
+                  *decks.settle_lines(cell, table.key, list(race.path), slots, given, checked, vdd),
+                  *decks.state_lines(cell, table.key, race.path[-1], slots, checked, vdd)]
+        lines += table_lines(cell, table, vdd, step)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

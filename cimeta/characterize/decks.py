@@ -1,7 +1,10 @@
+import math
+import re
 from dataclasses import dataclass
 
 from cimeta import kit
 from cimeta.characterize.cells import SUPPLIES, known
+from cimeta.wells import floating_nets
 
 START = 0.1e-9          # s, input edge start, after the operating point
 STEP = 1e-12            # s, tran step and largest step
@@ -12,10 +15,12 @@ TIMEOUT = 20e-9         # s, the longest transient; a run that reaches it has mi
 SETTLE = 0.3e-9         # s
 
 
-def header(title, cell, corner, netlist):
+def header(title, cell, corner, netlist, models=None):
+    """The title, models, netlist, conditions and supplies; models is a library cut by kit.cut_models, or None
+    for the kit's whole library."""
     return "\n".join([
         f"* {title}",
-        f".lib {kit.models()} {corner.process}",
+        f".include {models}" if models else f".lib {kit.models()} {corner.process}",
         f".include {netlist}",
         f".temp {corner.temp:g}",
         f".option {OPTIONS}",
@@ -61,12 +66,12 @@ def set_levels(cell, before, after, vdd, indent):
     return lines
 
 
-def session_deck(cell, corner, netlist, arcs, states, slews, loads, data):
+def session_deck(cell, corner, netlist, arcs, states, slews, loads, data, models=None):
     """One session: an operating point for each leakage state, then, for each arc, transients over every
     (slew, load), each stopped SETTLE after both its edges are complete."""
     vdd = corner.vdd
     lines = [
-        header(f"{cell.name} {len(states)} leakage states and {len(arcs)} arcs, {corner.name}", cell, corner, netlist),
+        header(f"{cell.name} {len(states)} leakage states and {len(arcs)} arcs, {corner.name}", cell, corner, netlist, models),
         f".param slew={slews[0]}n load={loads[0]}p",
         *input_sources(cell),
         *(f"cload_{output.lower()} {output} 0 {{load}}" for output in cell.outputs),
@@ -114,16 +119,23 @@ def session_deck(cell, corner, netlist, arcs, states, slews, loads, data):
 
 # SEQUENTIAL CELLS
 # A sequential cell reaches the state before a measured edge by a run of input vectors from an operating
-# point. Those edges are QUICK and SPACING apart, and the measured edge follows the last of them.
-# SPACING must leave every pulse and setup before a measured edge well past its limit. At 0.3 ns the flop's CLK
-# low pulse before the measured edge was short of the 0.32 ns it needs at ss, and CLK to Q fall at 10 ps and
-# 23.5 fF came out 591.9 ps; at 0.6, 1 and 2 ns it was 511.9 ps.
+# point. Those edges are QUICK and SPACING apart. The run is simulated once, rests REST after its last edge,
+# and its final node voltages become the nodesets of an operating point from which every measured edge of
+# that state starts, so a transient holds only the edges that it measures.
+# SPACING must leave every pulse and setup of the run well past its limit. At 0.3 ns the flop's CLK low pulse
+# was short of the 0.32 ns it needs at ss, and CLK to Q fall at 10 ps and 23.5 fF came out 591.9 ps; at 0.6,
+# 1 and 2 ns it was 511.9 ps.
 SPACING = 0.6e-9        # s
 LEAD_MARGIN = 1.5       # SPACING over the longest pulse or setup that a QUICK edge needs
 QUICK = 0.05            # ns, input transition of the edges that lead up to a measured one
 FAR = 1e-6              # s, where the unused edges of a source wait
-LEAKAGE_HOLD = 1.5e-9   # s, a leakage state is held this long after its last edge
-LEAKAGE_MEAN = 0.2e-9   # s, and its current is the mean over the end of that
+# At ss a slave node of the synchroniser still sat 5.3 mV below its rail 0.6 ns after the run's last edge.
+REST = 3e-9             # s
+# The operating point, not the run, gives the settled voltages, so the run needs only the right levels.
+PATH_STEP = 10e-12      # s
+# A stored node or output may move this share of VDD between the run's end and the operating point. A
+# flipped or half-written node moves far more, and clock feedthrough far less.
+STATE_SHARE = 0.01
 # No operating point settles a flop's stored value, so the first edge of each of its runs stores it, and at
 # 47.5 fF and ss Q took 2.56 ns to come within 1% of its rail. The rest of the run waits this much longer.
 # The synchroniser's value is known at its second clock rise, which may move Q as far, and the wait follows that.
@@ -156,16 +168,17 @@ class Sequence:
     def steps(self):
         return len(self.path) - 1
 
-    def measured_start(self, cell):
-        """Start of the measured edge (s); a leakage state has none, and this is where it would be."""
-        return step_start(cell, max(self.steps(), 1), self.path)
+    @property
+    def run(self):
+        """The vectors that lead to the state before the measured edge."""
+        return list(self.path) if self.pin is None else list(self.path[:-1])
 
 
-def snap(name, corner, indent=""):
+def snap(name, corner, indent="", step=STEP):
     """A line that moves the stop time in vector name on to half a step past a whole number of steps after the
-    stimulus corner in vector corner, and never earlier. With pwl sources, a run that stopped a whole number of
-    steps past a corner failed with a timestep too small, since its steps there were all STEP long."""
-    return f"{indent}let {name} = {corner} + (floor(({name} - {corner}) / {STEP:g}) + 1.5) * {STEP:g}"
+    stimulus corner in vector corner, and never earlier. A run that stopped a whole number of steps past a
+    corner failed with a timestep too small, since its steps there were all one step long."""
+    return f"{indent}let {name} = {corner} + (floor(({name} - {corner}) / {step:g}) + 1.5) * {step:g}"
 
 
 def slot_names(pin, slot):
@@ -173,38 +186,31 @@ def slot_names(pin, slot):
 
 
 def slot_sources(cell, slots):
-    """A source on every input made of `slots[pin]` edges, each placed by its start, ramp and level parameters.
-
-    The edges are a behavioural source's pwl of time, behind a 0 V source that reads the pin's current. A pwl
-    source sets a breakpoint at every corner, and with them ngspice failed with a timestep too small at a corner
-    in bisection trials; the behavioural source sets none."""
+    """A pwl source on every input made of `slots[pin]` edges, each placed by its start, ramp and level
+    parameters, so that ngspice has a breakpoint at every corner. Unused edges wait at FAR."""
     lines = []
     for pin in cell.inputs:
         first = slot_names(pin, 0)[2]
         parameters = [f"{first}=0"]
-        points = [f"0, {{{first}}}"]
+        points = [f"0 {{{first}}}"]
         for slot in range(1, slots[pin] + 1):
             start, ramp, level = slot_names(pin, slot)
             before = slot_names(pin, slot - 1)[2]
             parameters += [f"{start}={FAR + slot * 1e-9:g}", f"{ramp}=1e-12", f"{level}=0"]
-            points += [f"{{{start}}}, {{{before}}}", f"{{{start}+{ramp}}}, {{{level}}}"]
-        # pwl carries its last slope on past its last point, so a point far beyond ends it flat
-        points.append(f"1, {{{slot_names(pin, slots[pin])[2]}}}")
-        drive = f"drive_{pin.lower()}"
-        lines += [f".param {' '.join(parameters)}", f"v{pin.lower()} {pin} {drive} 0",
-                  f"b{pin.lower()} {drive} 0 v = pwl(time, {', '.join(points)})"]
+            points += [f"{{{start}}} {{{before}}}", f"{{{start}+{ramp}}} {{{level}}}"]
+        points.append(f"1 {{{slot_names(pin, slots[pin])[2]}}}")
+        lines += [f".param {' '.join(parameters)}", f"v{pin.lower()} {pin} 0 pwl({' '.join(points)})"]
     return lines
 
 
-def edges_of(cell, path, measured_ramp=None):
-    """{pin: [(start, ramp, level after)]} for a run of vectors; the last step takes measured_ramp if given."""
+def edges_of(cell, path):
+    """{pin: [(start, ramp, level after)]} for a run of vectors."""
     edges = {pin: [] for pin in cell.inputs}
     for step in range(1, len(path)):
-        last = step == len(path) - 1 and measured_ramp is not None
         start = step_start(cell, step, path)
         for position, pin in enumerate(cell.inputs):
             if path[step][position] != path[step - 1][position]:
-                edges[pin].append((start, measured_ramp if last else QUICK * 1e-9 / 0.6, path[step][position]))
+                edges[pin].append((start, QUICK * 1e-9 / 0.6, path[step][position]))
     return edges
 
 
@@ -227,21 +233,120 @@ def set_slots(cell, path, edges, slots, vdd, indent=""):
     return lines
 
 
-def measured_slot(cell, path, pin):
-    """The slot of pin that the last step of a run uses."""
-    position = cell.inputs.index(pin)
-    return sum(path[step][position] != path[step - 1][position] for step in range(1, len(path)))
+def run_slots(cell, runs):
+    """{pin: edges} that the longest of the runs needs on each input."""
+    return {pin: max([len(edges_of(cell, list(run))[pin]) for run in runs] + [0]) for pin in cell.inputs}
 
 
-def sequence_deck(cell, corner, netlist, sequences, slews, loads, data):
-    """One session for a sequential cell: each leakage state held after its run of vectors, then each
-    sequence's measured edge over every slew (and over every load where it switches an output)."""
+# SETTLED STATES
+def state_nets(cell, netlist_text):
+    """(nets given nodesets, nets whose settling is checked), as ngspice names: every inner net of the
+    extracted cell and every output, and of those the labelled storage nodes and the outputs."""
+    inner = floating_nets(netlist_text, cell.name)
+    missing = [net for net in cell.stored_nodes if net.lower() not in inner]
+    if missing:
+        raise ValueError(f"{cell.name}: no net {', '.join(missing)} in the extracted netlist")
+    outputs = [output.lower() for output in cell.outputs]
+    return [f"xdut.{net}" for net in inner] + outputs, [f"xdut.{net.lower()}" for net in cell.stored_nodes] + outputs
+
+
+def nodeset_lines(nets):
+    names = [f"ns_{number}" for number in range(len(nets))]
+    return [".param " + " ".join(f"{name}=0" for name in names),
+            ".nodeset " + " ".join(f"v({net})={{{name}}}" for net, name in zip(nets, names))]
+
+
+def settle_lines(cell, key, run, slots, nets, checked, vdd, step=PATH_STEP):
+    """The run of vectors to a state, simulated from an operating point on cleared nodesets until REST after its
+    last edge; its final node voltages become the nodesets, and the checked ones are echoed."""
+    edges = edges_of(cell, run)
+    corners = [at + width for found in edges.values() for at, width, _ in found]
+    last = max(corners, default=START)
+    stop = last + (math.floor(REST / step) + 0.5) * step
+    lines = [f"* settle state {key}",
+             *(f"alterparam ns_{number} = 0" for number in range(len(nets))),
+             *set_slots(cell, run, edges, slots, vdd),
+             "reset",
+             "delete all",
+             f"stop when time > {stop:.9g}",
+             f"tran {step:g} {TIMEOUT:g} 0 {step:g}"]
+    for number, net in enumerate(nets):
+        lines += [f"let node = v({net})[length(time) - 1]", f"alterparam ns_{number} = $&node"]
+    lines += [f"let node_{number} = v({net})[length(time) - 1]" for number, net in enumerate(checked)]
+    lines += [f'echo "path {key} ' + " ".join(f"$&node_{number}" for number in range(len(checked))) + '"', "destroy all"]
+    return lines
+
+
+def state_lines(cell, key, vector, slots, checked, vdd, data=None):
+    """The operating point on the nodesets with every input at its level in vector and every edge away, with the
+    checked nets echoed; for a leakage state its supply currents and outputs also go to data."""
+    outputs = " ".join(f"v({output})" for output in cell.outputs)
+    lines = [*set_slots(cell, [vector], {pin: [] for pin in cell.inputs}, slots, vdd),
+             "reset",
+             "op",
+             *(f"let node_{number} = v({net})" for number, net in enumerate(checked)),
+             f'echo "state {key} ' + " ".join(f"$&node_{number}" for number in range(len(checked))) + '"']
+    if data:
+        lines.append(f"wrdata {data} i(vvpwr) i(vvpb) {outputs}")
+    return lines + ["destroy all"]
+
+
+STATE_LINE = re.compile(r"^(path|state) (\S+) (.*)$")
+
+
+def read_states(text, keys, count):
+    """{key: (voltages at the run's end, voltages in the operating point)} from the echoed lines of a session."""
+    found = {key: {} for key in keys}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = STATE_LINE.match(line.strip())
+        if not match:
+            continue
+        kind, key, rest = match.groups()
+        if key not in found:
+            raise ValueError(f"line {number}: {kind} of state {key}, which the session does not hold")
+        try:
+            values = [float(word) for word in rest.split()]
+        except ValueError:
+            raise ValueError(f"line {number}: {line.strip()!r} is not a row of voltages") from None
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise ValueError(f"line {number}: {line.strip()!r} does not hold {count} finite voltages")
+        if kind in found[key]:
+            raise ValueError(f"line {number}: a second {kind} line for state {key}")
+        found[key][kind] = values
+    for key, kinds in found.items():
+        for kind in ("path", "state"):
+            if kind not in kinds:
+                raise ValueError(f"no {kind} line for state {key}")
+    return {key: (kinds["path"], kinds["state"]) for key, kinds in found.items()}
+
+
+def check_state(where, checked, at_end, settled, vdd):
+    """Refuses a state whose checked nets moved more than STATE_SHARE of VDD between the run's end and the
+    operating point; returns the largest move (V)."""
+    moves = [abs(after - before) for before, after in zip(at_end, settled)]
+    if len(moves) != len(checked):
+        raise ValueError(f"{where}: {len(at_end)} and {len(settled)} voltages for {len(checked)} nets")
+    worst = max(range(len(moves)), key=lambda number: moves[number])
+    if moves[worst] > STATE_SHARE * vdd:
+        raise RuntimeError(f"{where}: {checked[worst]} was {at_end[worst]:.6g} V at the end of its run and "
+                           f"{settled[worst]:.6g} V in the operating point, more than {STATE_SHARE:.0%} of VDD apart")
+    return moves[worst]
+
+
+# MEASURED EDGES
+def sequence_deck(cell, corner, netlist, sequences, slews, loads, data, nets, step=STEP, models=None):
+    """One session for a sequential cell: for each state, its run once and an operating point on the nodesets
+    it leaves; then each leakage state's currents, and each sequence's measured edge over every slew (and over
+    every load where it switches an output), each started from that operating point."""
     vdd = corner.vdd
-    slots = {pin: max([len(edges_of(cell, sequence.path)[pin]) for sequence in sequences] + [0]) for pin in cell.inputs}
+    given, checked = nets
+    slots = run_slots(cell, [sequence.run for sequence in sequences])
+    slots = {pin: max(count, 1) for pin, count in slots.items()}
     lines = [
-        header(f"{cell.name} {len(sequences)} sequences, {corner.name}", cell, corner, netlist),
+        header(f"{cell.name} {len(sequences)} sequences, {corner.name}", cell, corner, netlist, models),
         f".param load={loads[0]}p",
         *slot_sources(cell, slots),
+        *nodeset_lines(given),
         *(f"cload_{output.lower()} {output} 0 {{load}}" for output in cell.outputs),
         instance(cell),
         ".control",
@@ -250,40 +355,37 @@ def sequence_deck(cell, corner, netlist, sequences, slews, loads, data):
         "set appendwrite",
     ]
     outputs = " ".join(f"v({output})" for output in cell.outputs)
-    for sequence in sequences:
-        path = sequence.path
-        state = path[-1] if sequence.pin is None else path[-2]
+    for key, sequence in enumerate(sequences):
+        run = sequence.run
+        state = run[-1]
         levels = " ".join(f"{pin}={level}" for pin, level in zip(cell.inputs, state)) + f" stored={sequence.stored}"
+        # settled at the largest load, where Q and the slave were slowest to reach their rails
+        lines += [f"alterparam load = {loads[-1]}p", *settle_lines(cell, key, run, slots, given, checked, vdd)]
 
         # LEAKAGE
         if sequence.pin is None:
-            stop = step_start(cell, max(sequence.steps(), 1), path) + QUICK * 1e-9 / 0.6 + LEAKAGE_HOLD + STEP / 2
-            lines += [f"* leakage at {levels}",
-                      *set_slots(cell, path, edges_of(cell, path), slots, vdd),
-                      "reset",
-                      "delete all",
-                      f"stop when time > {stop:.9g}",
-                      f"tran {STEP:g} {TIMEOUT:g} 0 {STEP:g}",
-                      f"wrdata {data} i(vvpwr) i(vvpb) {outputs}",
-                      "destroy all"]
+            lines += [f"* leakage at {levels}", *state_lines(cell, key, state, slots, checked, vdd, data)]
             continue
+        lines += state_lines(cell, key, state, slots, checked, vdd)
 
-        pin, slot = sequence.pin, measured_slot(cell, path, sequence.pin)
-        ramp_parameter = slot_names(pin, slot)[1]
-        start = sequence.measured_start(cell)
-        edges = edges_of(cell, path, measured_ramp="$&ramp")
+        pin = sequence.pin
+        edge = "rise" if sequence.path[-1][cell.inputs.index(pin)] else "fall"
+        ramp_parameter = slot_names(pin, 1)[1]
+        edges = {name: [] for name in cell.inputs}
+        edges[pin] = [(START, "$&ramp", sequence.path[-1][cell.inputs.index(pin)])]
         measured = f"v({pin}) i(v{pin.lower()}) i(vvpwr) i(vvpb)"
-        lines += [f"* {pin} {'rise' if path[-1][cell.inputs.index(pin)] else 'fall'} from {levels}"
-                  + (f", {sequence.output} switches" if sequence.output else ", no output switches"),
-                  *set_slots(cell, path, edges, slots, vdd),
+        lines += [f"* {pin} {edge} from {levels}" + (f", {sequence.output} switches" if sequence.output else ", no output switches"),
+                  *set_slots(cell, [state], edges, slots, vdd),
                   f"foreach slew {' '.join(f'{value}n' for value in slews)}",
                   "  let ramp = $slew / 0.6",
                   f"  alterparam {ramp_parameter} = $&ramp",
-                  f"  let ramp_end = {start:.9g} + ramp"]
+                  f"  let ramp_end = {START:g} + ramp"]
 
         # QUIET EDGE
+        # An input's energy at a 10 ps transition fell by 4% at a 3 ps step, so a quiet edge keeps STEP.
         if sequence.output is None:
-            lines += ["  reset",
+            lines += [f"  alterparam load = {loads[0]}p",
+                      "  reset",
                       f"  let settled = ramp_end + {SETTLE + STEP / 2:g}",
                       "  delete all",
                       "  stop when time > $&settled",
@@ -301,9 +403,9 @@ def sequence_deck(cell, corner, netlist, sequences, slews, loads, data):
                   "    reset",
                   "    delete all",
                   f"    stop when {done} when time > $&ramp_end",
-                  f"    tran {STEP:g} {TIMEOUT:g} 0 {STEP:g}",
+                  f"    tran {step:g} {TIMEOUT:g} 0 {step:g}",
                   f"    let settled = time[length(time) - 1] + {SETTLE:g}",
-                  snap("settled", "ramp_end", "    "),
+                  snap("settled", "ramp_end", "    ", step),
                   "    delete all",
                   "    stop when time > $&settled",
                   "    resume",

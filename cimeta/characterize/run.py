@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cimeta import liberty, verilog
+from cimeta import kit, liberty, verilog
 from cimeta.characterize import constraints, decks, measure
 from cimeta.characterize.cells import FUNCTIONS, ROOT, SLEWS, schematic
 from cimeta.characterize.corners import corner as find_corner
@@ -23,7 +23,7 @@ FAILED = re.compile(r"^\s*error\b.*$|^.*(timestep too small|simulation\(s\) abor
 FILLERS = {"cimeta_tap_1": "is_tap", "cimeta_fill_1": "is_filler", "cimeta_fill_2": "is_filler", "cimeta_fill_4": "is_filler"}
 
 
-# One ngspice session starts in about 11 s with the combined models, so each holds several arcs.
+# Arcs a session of a combinational cell
 ARCS_PER_SESSION = 4
 
 
@@ -36,12 +36,14 @@ class Job:
     states: list = field(default_factory=list)   # leakage states, run first
     data: Path = field(init=False)
     seconds: float = 0.0
+    models: Path | None = None
 
     def __post_init__(self):
         self.data = self.folder / "data.txt"
 
     def deck(self, netlist):
-        return decks.session_deck(self.cell, self.corner, netlist, self.arcs, self.states, SLEWS, self.cell.loads, self.data.name)
+        return decks.session_deck(self.cell, self.corner, netlist, self.arcs, self.states, SLEWS, self.cell.loads, self.data.name,
+                                  self.models)
 
     def parts(self):
         """The wrdata blocks, split into the leakage blocks and a list of blocks for each arc."""
@@ -96,7 +98,7 @@ def settled_end(job, slew, times, input_wave, output_wave, edge, out_edge, start
         raise RuntimeError(f"{where}: ran to the time-out")
     output_level = 0.99 * vdd if out_edge == "rise" else 0.01 * vdd
     try:
-        output_done = measure.crossing(times, output_wave, output_level, out_edge)
+        output_done = measure.crossing(times, output_wave, output_level, out_edge, after=start)
     except ValueError as error:
         raise RuntimeError(f"{where}: cut short before the output settled ({error})") from None
     end = max(output_done, decks.ramp_end(slew, start)) + decks.SETTLE
@@ -216,6 +218,33 @@ def assemble(cell, corner, jobs, build):
 SEQUENCES_PER_SESSION = 1
 QUIET_PER_SESSION = 7
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+# Switching edges and constraint trials of sequential cells take a 3 ps largest step, which kept every delay,
+# slew and energy within 0.5% or 0.5 ps of the 1 ps tables and every constraint within its bracket. Quiet
+# edges keep 1 ps, because an input's energy at 0.01 ns fell by 4% at 3 ps.
+SEQUENTIAL_STEP = 3e-12
+
+
+def describe(cell, sequence):
+    levels = ", ".join(f"{pin} = {level}" for pin, level in zip(cell.inputs, sequence.run[-1]))
+    stored = f"stored {sequence.stored}"
+    if sequence.pin is None:
+        return f"leakage state {levels}, {stored}"
+    edge = "rise" if sequence.path[-1][cell.inputs.index(sequence.pin)] else "fall"
+    return f"{sequence.pin} {edge} from {levels}, {stored}"
+
+
+def settled_states(job):
+    """The largest move (V) of a checked net between a run's end and its operating point, over every state of a
+    session; an error naming the cell, corner and sequence where one moved too far."""
+    log = job.folder / "ngspice.out"
+    labels = job.labels()
+    try:
+        found = decks.read_states(log.read_text(), list(labels), len(job.checked))
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"{log}: {error}") from None
+    return max(decks.check_state(f"{job.cell.name}, {job.corner.name}, {labels[key]}", job.checked, at_end, settled,
+                                 job.corner.vdd)
+               for key, (at_end, settled) in found.items())
 
 
 @dataclass
@@ -226,12 +255,20 @@ class SequenceJob:
     sequences: list = field(default_factory=list)
     data: Path = field(init=False)
     seconds: float = 0.0
+    checked: list = field(default_factory=list)
+    models: Path | None = None
 
     def __post_init__(self):
         self.data = self.folder / "data.txt"
 
     def deck(self, netlist):
-        return decks.sequence_deck(self.cell, self.corner, netlist, self.sequences, SLEWS, self.cell.loads, self.data.name)
+        nets = decks.state_nets(self.cell, Path(netlist).read_text())
+        self.checked = nets[1]
+        return decks.sequence_deck(self.cell, self.corner, netlist, self.sequences, SLEWS, self.cell.loads, self.data.name,
+                                   nets, SEQUENTIAL_STEP, self.models)
+
+    def labels(self):
+        return {str(key): describe(self.cell, sequence) for key, sequence in enumerate(self.sequences)}
 
     def count(self, sequence):
         if sequence.pin is None:
@@ -256,18 +293,26 @@ class ConstraintJob:
     tables: list = field(default_factory=list)
     data: Path = field(init=False)
     seconds: float = 0.0
+    checked: list = field(default_factory=list)
+    models: Path | None = None
 
     def __post_init__(self):
         self.data = self.folder / "data.txt"
 
     def deck(self, netlist):
         internal = [table.race for table in self.tables if table.race.observed.startswith("xdut.")]
-        text = Path(netlist).read_text() if internal else ""
+        text = Path(netlist).read_text()
         for race in internal:
             net = race.observed.removeprefix("xdut.")
             if not re.search(rf"(?<!\S){re.escape(net)}(?!\S)", text):
                 raise ValueError(f"{netlist}: no net {net}, which the {race.name} is observed on")
-        return constraints.constraint_deck(self.cell, self.corner, netlist, self.tables, self.cell.loads[0])
+        nets = decks.state_nets(self.cell, text)
+        self.checked = nets[1]
+        return constraints.constraint_deck(self.cell, self.corner, netlist, self.tables, self.cell.loads[0], nets,
+                                           SEQUENTIAL_STEP, self.models)
+
+    def labels(self):
+        return {table.key: table.race.name for table in self.tables}
 
     def found(self):
         log = self.folder / "ngspice.out"
@@ -326,18 +371,16 @@ def sequential_jobs(cell, corner, build):
 
 
 def held_current(job, sequence, block):
-    """Supply current (A) of a leakage state, the mean over the end of its hold; an error where the output
-    does not show the stored value."""
+    """Supply current (A) of a leakage state, from its operating point; an error where the output does not show
+    the stored value."""
     cell, vdd = job.cell, job.corner.vdd
-    times = block["time"]
     state = dict(zip(cell.inputs, sequence.path[-1]))
     for output in cell.outputs:
         expected = cell.value(output, state, sequence.stored) * vdd
         if abs(block[f"v({output})"][-1] - expected) > 0.1 * vdd:
             raise RuntimeError(f"{job.folder / 'deck.sp'}: leakage state {state} stored {sequence.stored}: "
                                f"{output} ends at {block[f'v({output})'][-1]:.4g} V, not {expected:g} V")
-    window = times >= times[-1] - decks.LEAKAGE_MEAN
-    return -float(np.mean(block["i(vvpwr)"][window] + block["i(vvpb)"][window]))
+    return -float(block["i(vvpwr)"][-1] + block["i(vvpb)"][-1])
 
 
 def after_state(cell, sequence):
@@ -351,7 +394,7 @@ def sequence_points(job, sequence, blocks, leak_before, leak_after):
     pin, output = sequence.pin, sequence.output
     edge = "rise" if sequence.path[-1][cell.inputs.index(pin)] else "fall"
     out_edge = "rise" if sequence.final_high else "fall"
-    start = sequence.measured_start(cell)
+    start = decks.START
     loads = cell.loads
     points = {}
     for number, block in enumerate(blocks):
@@ -378,7 +421,7 @@ def quiet_points(job, sequence, blocks, leak_before, leak_after):
     cell, vdd = job.cell, job.corner.vdd
     pin = sequence.pin
     edge = "rise" if sequence.path[-1][cell.inputs.index(pin)] else "fall"
-    start = sequence.measured_start(cell)
+    start = decks.START
     points = {}
     for i, block in enumerate(blocks):
         times = block["time"]
@@ -481,6 +524,8 @@ def assemble_sequential(cell, corner, jobs, build):
     vdd = corner.vdd
     storage = cell.storage
     sequence_jobs = [job for job in jobs if isinstance(job, SequenceJob)]
+    for job in jobs:
+        settled_states(job)
     parts = [(job, sequence, blocks) for job in sequence_jobs for sequence, blocks in job.parts()]
 
     # LEAKAGE
@@ -597,7 +642,7 @@ def write_outputs(cells, done, build, corners=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the logic cells on the extracted netlists and write Liberty and Verilog.")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="default: the cores that this process may use")
     parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
                         help="a corner to run, once for each (default: every corner of the limits)")
     parser.add_argument("cells", nargs="*", default=list(FUNCTIONS))
@@ -606,13 +651,20 @@ def main(argv=None):
     start = time.monotonic()
     cells = [schematic(name) for name in args.cells]
     chosen = [find_corner(name) for name in args.corners] if args.corners else all_corners()
+    netlists = {}
+    for cell in cells:
+        netlist = args.build / "extracted" / f"{cell.name}.spice"
+        if not netlist.is_file():
+            raise FileNotFoundError(f"{cell.name}: no extracted netlist at {netlist}; run signoff extract first")
+        netlists[cell.name] = netlist.resolve()
+    devices = set().union(*(kit.devices_of(netlist.read_text()) for netlist in netlists.values()))
     work = []
     for corner in chosen:
+        models = kit.cut_models(corner.process, devices, (args.build / "char" / "models" / f"{corner.process}.spice").resolve())
         for cell in cells:
-            netlist = args.build / "extracted" / f"{cell.name}.spice"
-            if not netlist.is_file():
-                raise FileNotFoundError(f"{cell.name}: no extracted netlist at {netlist}; run signoff extract first")
-            work += [(job, netlist.resolve()) for job in jobs_for(cell, corner, args.build)]
+            for job in jobs_for(cell, corner, args.build):
+                job.models = models
+                work.append((job, netlists[cell.name]))
     # sequential cells first, since their sessions are the longest
     work.sort(key=lambda pair: pair[0].cell.storage is None)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:

@@ -1,0 +1,2 @@
+* Global models
+.option scale=1.0u

@@ -1,0 +1,2 @@
+* Parameters
+.param sw_vth0_n = 0

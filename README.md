@@ -11,7 +11,7 @@ On a fresh machine, two commands do everything:
 
 `make` creates `.venv` with the Python packages that the project imports. `make check` rebuilds every cell from source, runs `signoff extract`, characterises the cells with ngspice on the extracted netlists, runs pytest (some tests read the built Liberty and extracted netlists), and then runs `signoff run signoff/cimeta.toml` whole. It prints `signoff/pending` and fails when the verdict is FAIL or ERROR. Every stage prints its elapsed time. `make publish` copies the built LEF, Liberty and Verilog over the committed ones and rebuilds nothing. It fails when a built view is missing, and warns of a built view that is older than a file in `cells/` or `cimeta/`, the Makefile or `pyproject.toml`. CI never publishes.
 
-`python -m cimeta.compare lib build/lib` compares every value of the built Liberty with the committed one, table by table, and prints the largest change of each kind against its bound. A time may move by the larger of 0.5% and 0.5 ps, a capacitance, energy or leakage by 0.5%, and a constraint by the bracket that its bisection allows. It exits 1 when a value lies past its bound and 2 when the files cannot be compared (a missing cell or table, a changed index or attribute, other units, or a file that does not parse). The characteriser's rewrite must keep every value within these bounds of the Liberty committed at 259cfc1.
+`python -m cimeta.compare lib build/lib` compares every value of the built Liberty with the committed one, table by table, and prints the largest change of each kind against its bound. A time may move by the larger of 0.5% and 0.5 ps, a capacitance, energy or leakage by 0.5%, and a constraint by the bracket that its bisection allows. It exits 1 when a value lies past its bound and 2 when the files cannot be compared (a missing cell or table, a changed index or attribute, other units, or a file that does not parse). `doc/characterization.md` gives its result for the settled-start characteriser against the Liberty that came before it.
 
 ## Tools
 

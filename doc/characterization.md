@@ -31,7 +31,9 @@ The largest load is the output's max_capacitance and the largest transition ever
 
 ## Sessions
 
-Loading the combined models takes about 11 s of each ngspice session, so one session covers up to four arcs of one cell at one corner, and the first session of each cell also runs the operating points for leakage. Every input has its own ramp source between two parameters, which the control block sets for each arc and leakage state. Each transient stops 0.3 ns after the later of the output's 99% point and the end of the input ramp. A transient that reaches 20 ns has missed its crossing and stops the run with an error, as do data that end before the deck's stop conditions and a session whose log holds "Timestep too small", "simulation(s) aborted" or an error line (ngspice exits 0 after it aborts a transient). Every session runs single-threaded in its own folder under `build/char/CORNER/CELL/sessionN/`, and a pool with one worker a core runs them.
+Each session reads the kit's model library for its corner cut down by `cimeta.kit.cut_models` to `build/char/models/PROCESS.spice`. The cut keeps the section's parameters and global models where they lie, and takes from `continuous/models_fet.spice` only the subcircuits of the devices that the extracted netlists place (sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8). ngspice reads it in about 0.3 s, against about 7 s for the whole library. `tests/test_kit.py` simulates the extracted flop through two clock edges on both libraries at both corners and requires every printed figure to be equal.
+
+One session covers up to four arcs of one cell at one corner, and the first session of each cell also runs the operating points for leakage. Every input has its own ramp source between two parameters, which the control block sets for each arc and leakage state. Each transient stops 0.3 ns after the later of the output's 99% point and the end of the input ramp. A transient that reaches 20 ns has missed its crossing and stops the run with an error, as do data that end before the deck's stop conditions and a session whose log holds "Timestep too small", "simulation(s) aborted" or an error line (ngspice exits 0 after it aborts a transient). Every session runs single-threaded in its own folder under `build/char/CORNER/CELL/sessionN/`, and a pool of workers, one a core by default, runs them.
 
 ## Verilog
 
@@ -68,9 +70,23 @@ A fill cell has no ties, so its N-well and substrate float in its own extraction
 
 A sequential cell is described to the characteriser by its Liberty storage group. cimeta_latch_1 has `latch (IQ, IQ_N)` with enable GATE and data_in D, and Q has the function IQ. From that group the characteriser finds every state (inputs and stored value) that a run of input vectors reaches from an operating point that settles the stored value. For the latch these are the six states of the kit's dlxtp_1 leakage list: GATE = 1 with Q = D, and GATE = 0 with each of D and Q.
 
-### Runs of vectors
+### Runs of vectors and settled states
 
-Each measured edge follows the run that reaches its state. The edges of the run are 0.05 ns transitions 0.6 ns apart, starting at 0.1 ns, and the measured edge starts 0.6 ns after the last of them. The spacing must leave every clock pulse and setup of the run well past its limit. At 0.3 ns the flop's CLK low pulse before a measured CLK rise was shorter than the 0.32 ns that it needs at ss, and CLK to Q fall at 10 ps and 23.5 fF came out 591.9 ps, where runs spaced 0.6, 1 and 2 ns all gave 511.9 ps. The characteriser therefore refuses a cell whose longest pulse width or setup at 0.05 ns, times 1.5, exceeds the spacing. Energy, charge and delay are taken from the start of the measured edge, so nothing of the run is counted. Every input is a behavioural source, `pwl(time, ...)` of its own start, ramp and level parameters, behind a 0 V source that reads the pin's current. A pwl voltage source sets a breakpoint at every corner, and with pwl sources ngspice 45 aborted three characterisation runs of the latch with "Timestep too small" in a bisection trial, at a corner or at a stop time a whole number of 1 ps steps past one. The behavioural source sets no breakpoint, and no run has aborted since. Every run still stops by a condition on time, half a step past a whole number of steps after the last corner of its stimulus.
+Each measured edge starts from the state that a run of input vectors reaches. The run's edges are 0.05 ns transitions 0.6 ns apart, starting at 0.1 ns. The spacing must leave every clock pulse and setup of the run well past its limit. At 0.3 ns the flop's CLK low pulse before a measured CLK rise was shorter than the 0.32 ns that it needs at ss, and CLK to Q fall at 10 ps and 23.5 fF came out 591.9 ps, where runs spaced 0.6, 1 and 2 ns all gave 511.9 ps. The characteriser therefore refuses a cell whose longest pulse width or setup at 0.05 ns, times 1.5, exceeds the spacing.
+
+A session simulates the run to each of its states once, at the cell's largest table load and a 10 ps largest step, and lets it rest 3 ns after its last edge. The final voltage of every inner net of the extracted cell and of every output becomes a nodeset. Every leakage state, table point, reference run and bisection trial of that state then starts from an operating point on those nodesets, with every input at its level, so a transient holds only the edges that it measures, and these start at 0.1 ns. Leakage is the supply current of that operating point.
+
+The operating point is checked against the run. Where a labelled storage node or an output lies more than 1% of VDD from its level at the end of the run, the characteriser stops with an error that names the cell, the corner and the sequence. A flipped or half-written node moves far more than that, and clock feedthrough far less. The run rests 3 ns because at ss a slave node of the synchroniser still sat 5.3 mV below its rail 0.6 ns after the last edge. `tests/test_characterize.py` settles the synchroniser's state (1, 0) with CLK low at ss as it is, where no checked node moves by 0.1% of VDD, and again with its second slave's loop and Q given the opposite levels as nodesets, which the check refuses.
+
+| cell | storage nodes checked, besides Q |
+|---|---|
+| cimeta_latch_1 | n |
+| cimeta_dff_1 | master_n, slave_n |
+| cimeta_sync2_1 | x1_master_n, x1_slave_n, mid, x2_master_n, x2_slave_n |
+
+Every input is a pwl voltage source built of its own start, ramp and level parameters, so ngspice has a breakpoint at every corner of every edge. Every run stops by a condition on time, half a step past a whole number of steps after the last corner of its stimulus. Energy, charge and delay are taken from the start of the measured edge.
+
+Switching edges, reference runs and bisection trials take a 3 ps largest step. Quiet edges and the combinational cells keep 1 ps, because the latch's D energy at 0.01 ns read 1.1164 fJ at 3 ps against 1.1646 fJ at 1 ps. The latch's, flop's and synchroniser's whole tables at both corners, run again at 1 ps on 2026-12-20, lie within 0.5% or 0.5 ps of the 3 ps ones, and every constraint within its bracket. The largest shares of the bound were 71% for a slew, 42% for an energy and 24% for a delay, and two constraints moved by exactly one bracket (4 ps).
 
 | figure | how |
 |---|---|
@@ -78,7 +94,7 @@ Each measured edge follows the run that reaches its state. The edges of the run 
 | GATE to Q | GATE rises from GATE = 0 with D = 1, Q = 0 and with D = 0, Q = 1, over the 7 by 7 table, rising_edge and non_unate |
 | input energy | every edge of D and GATE that moves no output (D with GATE = 0, GATE with D = Q, GATE falling), over the input transition index at the smallest load, the largest over the stored values |
 | pin capacitance | as for the other cells, at 0.12 ns and the smallest load, the largest over every edge of the pin, moving the output or not |
-| leakage | each state held 1.5 ns after its last edge, the mean supply current over the last 0.2 ns, with Q showing the stored value |
+| leakage | the operating point of each state on its nodesets, with Q showing the stored value |
 
 ### Setup, hold and pulse width
 
@@ -90,7 +106,7 @@ The constraint tables are 3 by 3 over the transition of GATE (index_1) and of D 
 | hold_falling, D rise and fall | GATE falling, then D the gap later | Q keeps its value, never passing 50% and ending within 10% of its rail |
 | min_pulse_width of GATE | GATE rising, then falling the gap later, with D at the other level from Q | Q takes the value of D no later than 110% of the reference delay after GATE rises |
 
-This is the latch's rule in the design review of the architecture, where the limit is the point at which the stored value is lost or D to Q grows by 10%. A trial in which Q ends short of its new rail, or never crosses 50%, counts as lost. The reference delay is the same race with its edges 2 ns apart in the order that stores the new value, timed from D for setup and hold and from GATE for the pulse. For setup it is the transparent D to Q. Each pulse width is the larger of the widths that store a 0 and a 1. A pulse narrower than its ramps is the sum of its two ramps, so it turns back before it reaches the rail.
+This is the latch's rule in the design review of the architecture, where the limit is the point at which the stored value is lost or D to Q grows by 10%. A trial in which Q ends short of its new rail, or never crosses 50%, counts as lost. The reference delay is the same race with its edges 2 ns apart in the order that stores the new value, timed from D for setup and hold and from GATE for the pulse. For setup it is the transparent D to Q. Each pulse width is the larger of the widths that store a 0 and a 1. A pulse narrower than its ramps is the sum of its two ramps, so it turns back before it reaches the rail. Both edges have the leading edge's slope, so the trailing edge crosses 50% the pulse width after the leading one, and a pulse timed from its trailing edge takes its deadline from there. `tests/test_constraints.py` runs such pulses in ngspice and finds the deadline within 1 ps of the measured crossing.
 
 The bisection runs inside the session, in ngspice's control language. Its first trial is at a guess, and it steps away from it by a first step that doubles until it has a passing and a failing gap, then halves the bracket. The number of trials is fixed, so each table costs the same:
 
@@ -104,16 +120,42 @@ The result is the smallest passing gap. Every trial prints its gap, Q's last lev
 
 ### Sessions
 
-A sequential cell's runs are spread over many sessions, so that they run side by side. The first session holds the leakage states, the next ones hold the quiet edges, seven sequences a session, and every switching sequence of 49 points has a session of its own. Each setup and hold table has its own session, and the pulse tables observed on one node share one. With the latch, the flop and the synchroniser, `make characterize` on 2026-12-20 ran 84 sessions on 8 workers, of which two workers' worth was taken by another characterisation on the same machine.
+A sequential cell's runs are spread over many sessions, so that they run side by side. The first session holds the leakage states, the next ones hold the quiet edges, seven sequences a session, and every switching sequence of 49 points has a session of its own. Each setup and hold table has its own session, and the pulse tables observed on one node share one. Every session settles each of its states once, as described above.
 
-| cell | sessions a corner | tt (s of ngspice) | ss (s of ngspice) |
-|---|---|---|---|
-| cimeta_latch_1 | 12 | 379 | 432 |
-| cimeta_dff_1 | 10 | 1210 | 1286 |
-| cimeta_sync2_1 | 15 | 4602 | 4247 |
-| every cell | 42 | 6343 | 6126 |
+`python -m cimeta.characterize.run --workers 2` on 2026-12-20, on an 8-core machine with little else running, characterised the whole library at both corners in 84 sessions, 1665 s of ngspice and 858 s of wall time. The CI run of 259cfc1, which ran each table point and trial from the start of its run, took 11,288 s of ngspice for the same library.
 
-The whole run took 12469 s of ngspice and 1844 s of wall time. The synchroniser's longest sessions were its two pulse sessions at tt (564 s and 534 s) and its hold tables (441 s and 436 s). Splitting the flop's sessions so left its Liberty and Verilog unchanged byte for byte.
+| cell | sessions a corner | tt before (s) | tt now (s) | ss before (s) | ss now (s) |
+|---|---|---|---|---|---|
+| cimeta_inv_2 | 1 | | 6.0 | | 7.0 |
+| cimeta_inv_4 | 1 | | 12.4 | | 10.7 |
+| cimeta_mux2_1 | 3 | | 52.2 | | 54.0 |
+| cimeta_latch_1 | 12 | | 96.6 | | 100.6 |
+| the four above | 17 | 504 | 167.2 | 529 | 172.3 |
+| cimeta_dff_1 | 10 | 1085 | 163.0 | 1084 | 160.6 |
+| cimeta_sync2_1 | 15 | 3874 | 546.7 | 4212 | 455.1 |
+| every cell | 42 | 5463 | 877.0 | 5825 | 787.9 |
+
+The CI run of 259cfc1 printed its figures for the synchroniser and the flop only, so the other cells stand together in the before columns.
+
+### Settled starts against the earlier runs
+
+`python -m cimeta.compare lib build/lib` compared every value of the Liberty committed at 259cfc1 with this characterisation's. Every delay, slew, capacitance and constraint lies within its bound, and the largest changes are below.
+
+| kind | largest share of its bound | where |
+|---|---|---|
+| delay | 25.5% | cimeta_sync2_1 CLK to Q fall at ss, 0.01 ns and 0.25 fF, 332.696 to 332.272 ps |
+| slew | 70.2% | cimeta_dff_1 Q rise at tt, 0.01 ns and 0.25 fF, 20.175 to 20.526 ps |
+| capacitance | 10.7% | cimeta_sync2_1 D at ss, 1.863 to 1.864 fF |
+| constraint | 100% | cimeta_sync2_1 setup of D fall at ss, 0.01 ns, 176 to 180 ps (bracket 4 ps) |
+
+These values moved past their bounds, each for a reason that a run shows:
+
+| values | change | reason |
+|---|---|---|
+| cimeta_latch_1 D rise energy at 0.01 and 0.03 ns, both corners | -0.7% to -2.1% | Behavioural sources set no breakpoint. On the settled start the behavioural source gave 1.1894 fJ at tt and 0.01 ns (the committed figure), 1.1714 fJ at a 0.1 ps step, and the pwl source 1.1651 fJ. |
+| cimeta_dff_1 CLK to Q fall energy at 47.5 fF, ss | -0.52% to -0.59% | The earlier run had not settled 0.6 ns after its last edge. The earlier code gave 29.129 fJ at 0.01 ns with its edges 0.6 ns apart and 28.997 fJ with 3.6 ns, and the settled start gives 28.980 fJ at a 1 ps step and 28.961 fJ at 3 ps (leakage not subtracted in these four runs). |
+| cimeta_dff_1 leakage when !D&CLK&!Q, both corners; cimeta_sync2_1 leakage of three whens, ss | -1.7% to +0.6% | The earlier hold of 1.5 ns had not settled. Held 10 ns, the earlier code gave the operating points' figures to five decimals for all sixteen states of the synchroniser at ss, and 5.73346 nW for the flop's state. |
+| cimeta_dff_1 low pulse width of CLK at ss and 0.25 ns | 337.5 to 350.6 ps | The deadline of a low pulse is now timed from its trailing edge's real crossing. With the earlier deadline the same runs store a 1 in 330.0 ps, and the larger of the two stored values stays 337.5 ps. |
 
 ### Verilog
 
@@ -171,4 +213,4 @@ cimeta_sync2_1 is described by a statetable over CLK and D with the internal nod
 
 The characteriser refuses a netlist in which the observed net is missing. The setup and hold on mid agree with the flop's, whose first stage has the same layout, within 25% or the bisection's bracket at every point of both corners (`tests/test_sync_constraints.py`). At tt, 0.05 ns and 5 fF, setup of D rise and fall is 42.9 and 121.6 ps on the synchroniser's mid against 43.9 and 125.9 ps on the flop's Q.
 
-The synchroniser costs about 3.6 times the flop's ngspice time (4602 s at tt and 4247 s at ss in the run of 2026-12-20), because each run carries a second flop and two more clock edges before the measured one.
+The synchroniser costs about three times the flop's ngspice time (546.7 s at tt and 455.1 s at ss in the run of 2026-12-20 on two workers), because it carries a second flop and has twice the flop's states.

@@ -39,4 +39,4 @@ Figures at 50 ps input transition and 5 fF, interpolated from each library's own
 | sky130_fd_sc_hd__dlxtp_1, tt | 15.01 | 337.1 / 234.6 | 319.7 / 277.7 | 194.6 / 36.2 | -182.5 / -25.0 |
 | sky130_fd_sc_hs__dlxtp_1, tt | 25.57 | 238.7 / 195.3 | 200.1 / 209.8 | 177.4 / 82.9 | -65.8 / 28.6 |
 
-These figures were read on 2026-12-20 from the Liberty files of this commit and the kit's by a scratch script that is not committed.
+These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 and the kit's by a scratch script that is not committed. The settled-start characterisation moved our tables within the bounds and for the reasons given in `doc/characterization.md`, and these figures were not read again.

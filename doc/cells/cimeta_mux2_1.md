@@ -49,4 +49,4 @@ Our A0 to X figure is taken from an ideal ramp on A0, while the kit's muxes are 
 | sky130_fd_sc_hd__inv_2 to sky130_fd_sc_hd__mux2_1 | 159.7 | 307.6 |
 | sky130_fd_sc_hs__inv_2 to sky130_fd_sc_hs__mux2_1 | 123.1 | 167.5 |
 
-These figures were read on 2026-12-20 from the Liberty files of this commit by a scratch script and an OpenSTA run that are not committed.
+These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 by a scratch script and an OpenSTA run that are not committed. The settled-start characterisation moved our tables within the bounds given in `doc/characterization.md`, and these figures were not read again.

@@ -35,4 +35,4 @@ Figures at 50 ps input transition and 5 fF, interpolated from our Liberty tables
 | sky130_fd_sc_hd__dfxtp_1, tt | 20.02 | 316.2 / 302.4 | 54.4 / 111.6 | -31.7 / -54.5 | 222.9 / 259.3 |
 | sky130_fd_sc_hs__dfxtp_1, tt | 27.17 | 191.7 / 207.2 | 76.9 / 113.1 | 8.9 / -66.2 | 145.6 / 145.6 |
 
-These figures were read on 2026-12-20 from the Liberty files of this commit and the kit's by a scratch script that is not committed. The resolution time constant of mid, which sets the synchroniser's MTBF, is not measured yet.
+These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 and the kit's by a scratch script that is not committed. The settled-start characterisation moved our tables within the bounds and for the reasons given in `doc/characterization.md`, and these figures were not read again. The resolution time constant of mid, which sets the synchroniser's MTBF, is not measured yet.
