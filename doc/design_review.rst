@@ -186,7 +186,7 @@ Rows R20, R22, R24 and R25 come from the review of the plan after the central ce
      - Settled starts alone leave the synchroniser at 0.38 of its cost at ss, still past the share.
      - high
      - Each session reads the kit's model library cut down to the two devices that the cells place (0.3 s against about 7 s), the runs to a state take a 10 ps largest step, and switching edges, references and trials a 3 ps largest step where the comparison with 1 ps held. Quiet edges keep 1 ps. The constraint bisections keep their trial counts, because the share was met without fewer trials.
-     - ``tests/test_kit.py`` simulates the extracted flop on the cut and on the whole library at both corners with every printed figure equal. The sequential cells' tables run again at 1 ps lie within their bounds of the 3 ps ones at both corners (``doc/characterization.md``). The stage times of the CI run on two cores (``taskset -c 0,1``).
+     - ``tests/test_kit.py`` simulates the extracted flop on the cut and on the whole library at both corners with every printed figure equal. The sequential cells' tables run again at 1 ps lie within their bounds of the 3 ps ones at both corners (``doc/characterization.md``). The CI run of 2026-12-20 on two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone): characterisation 898 s on two workers, the whole run 1266 s.
    * - R24
      - At ss and 47.5 fF a correct synchroniser state moved by 5.3 mV between the end of its run and the operating point, so a check of 1 mV would refuse it.
      - medium
@@ -196,7 +196,7 @@ Rows R20, R22, R24 and R25 come from the review of the plan after the central ce
      - The shares added up to the whole hour, and pytest took 237 s in CI against its share, 55 to 84 s of it reading the kit's hs Liberty whole.
      - medium
      - The tests read the kit cells that they compare against from a cut of each kit file (``cimeta/liberty_cut.py``), made once a run, and share one build of the layouts. The hs file is no longer read whole in pytest.
-     - ``tests/test_liberty_cut.py`` and ``tests/test_liberty.py``, where a cut hd cell equals the same cell read from the whole file. PYTESTRUN.
+     - ``tests/test_liberty_cut.py`` and ``tests/test_liberty.py``, where a cut hd cell equals the same cell read from the whole file. pytest took 110 s in the CI run of 2026-12-20 on 8 cores and 122 s in the one on two cores (``taskset -c 0,1``), 845 tests and one listed xfail.
    * - C10
      - A low pulse shorter than its ramp was timed from start + R + p/2, while its trailing edge crosses 50% at start + R/2 + p, so its deadline was (R - p)/2 late. The flop's low pulse at ss and 0.25 ns stored a 1 in 330.0 ps with the late deadline and needs 350.6 ps with the right one.
      - medium
