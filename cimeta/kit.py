@@ -2,6 +2,8 @@ import os
 import re
 from pathlib import Path
 
+from cimeta.wells import statements
+
 KITS = {"sky130": "sky130A"}
 
 
@@ -44,9 +46,8 @@ DEVICES = "continuous/models_fet.spice"
 def devices_of(netlist_text):
     """The kit's device subcircuits that a flat netlist places, by name."""
     found = set()
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words and words[0][0].lower() == "x":
+    for _, words in statements(netlist_text):
+        if words[0][0].lower() == "x":
             positional = [word for word in words[1:] if "=" not in word]
             if positional and positional[-1].lower().startswith("sky130_fd_pr__"):
                 found.add(positional[-1].lower())

@@ -40,7 +40,7 @@ def case_kit(monkeypatch):
 
 def test_devices_are_read_from_the_netlist():
     text = ("* cell\n.subckt c A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
-            "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 ad=0.1 w=0.64 l=0.15\nC0 Y VGND 1e-16\nx2 A Y inner\n.ends c\n")
+            "X1 Y A VPWR VPWR\n+ sky130_fd_pr__pfet_01v8 ad=0.1 w=0.64 l=0.15\nC0 Y VGND 1e-16\nx2 A Y inner\n.ends c\n")
     assert kit.devices_of(text) == DEVICES
 
 

@@ -165,9 +165,6 @@ class Sequence:
     output: str | None = None   # the output that the measured edge switches, or None where it switches none
     final_high: bool = False    # that output's level after the edge
 
-    def steps(self):
-        return len(self.path) - 1
-
     @property
     def run(self):
         """The vectors that lead to the state before the measured edge."""
@@ -369,10 +366,11 @@ def sequence_deck(cell, corner, netlist, sequences, slews, loads, data, nets, st
         lines += state_lines(cell, key, state, slots, checked, vdd)
 
         pin = sequence.pin
-        edge = "rise" if sequence.path[-1][cell.inputs.index(pin)] else "fall"
+        level = sequence.path[-1][cell.inputs.index(pin)]
+        edge = "rise" if level else "fall"
         ramp_parameter = slot_names(pin, 1)[1]
         edges = {name: [] for name in cell.inputs}
-        edges[pin] = [(START, "$&ramp", sequence.path[-1][cell.inputs.index(pin)])]
+        edges[pin] = [(START, "$&ramp", level)]
         measured = f"v({pin}) i(v{pin.lower()}) i(vvpwr) i(vvpb)"
         lines += [f"* {pin} {edge} from {levels}" + (f", {sequence.output} switches" if sequence.output else ", no output switches"),
                   *set_slots(cell, [state], edges, slots, vdd),
