@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import subprocess
 from pathlib import Path
@@ -14,14 +15,17 @@ THRESHOLDS = {"input_threshold_pct": 50.0, "output_threshold_pct": 50.0,
               "slew_lower_threshold_pct": 20.0, "slew_upper_threshold_pct": 80.0}
 
 
-def point(sta, spice, load=0.0, slew=0.03, edge="rise"):
-    return path.Point(load, slew, edge, sta, spice)
+def point(sta, spice, load=0.0, slew=0.03, edge="rise", group="data", analysis="max"):
+    return path.Point(group, group, analysis, load, slew, edge, "fall", sta, spice)
 
 
-# BOUND
+LIMITS = {"sta_margin_min_pct": 0.0, "sta_excess_max_pct": 50.0, "select_margin_min_pct": 0.0, "min_margin_min_pct": 0.0}
+
+
+# BOUNDS
 
 def test_bounds_come_from_the_spec_rows():
-    assert path.bounds() == (0.0, 50.0)
+    assert path.bounds() == LIMITS
 
 
 def test_a_missing_spec_row_fails(tmp_path):
@@ -33,44 +37,94 @@ def test_a_missing_spec_row_fails(tmp_path):
         path.bounds(tmp_path / "none.toml")
 
 
-@pytest.mark.parametrize("sta, spice, verdict", [
-    (99.9, 100.0, False),      # -0.1%, OpenSTA faster
-    (100.0, 100.0, True),      # 0%
-    (150.0, 100.0, True),      # 50%
-    (150.1, 100.0, False),     # 50.1%
+@pytest.mark.parametrize("sta, spice, group, analysis, verdict", [
+    (99.9, 100.0, "data", "max", False),        # -0.1%, OpenSTA faster
+    (100.0, 100.0, "data", "max", True),        # 0%
+    (150.0, 100.0, "data", "max", True),        # 50%
+    (150.1, 100.0, "data", "max", False),       # 50.1%
+    (99.9, 100.0, "select", "max", False),      # a select path faster in max analysis
+    (100.0, 100.0, "select", "max", True),
+    (250.0, 100.0, "select", "max", True),      # no upper bound on a select path
+    (100.1, 100.0, "min", "min", False),        # slower in min analysis
+    (100.0, 100.0, "min", "min", True),
+    (40.0, 100.0, "min", "min", True),
 ])
-def test_bound_just_past_each_side(sta, spice, verdict):
-    assert path.holds(point(sta, spice), 0.0, 50.0) is verdict
+def test_bound_just_past_each_side(sta, spice, group, analysis, verdict):
+    assert path.holds(point(sta, spice, group=group, analysis=analysis), LIMITS) is verdict
 
 
-def test_least_and_greatest_in_both_orders():
+def test_figures_in_both_orders():
     slow, fast, middle = point(140.0, 100.0), point(105.0, 100.0), point(120.0, 100.0)
+    select = [point(96.0, 100.0, group="select"), point(130.0, 100.0, group="select")]
+    early = [point(90.0, 100.0, group="min", analysis="min"), point(103.0, 100.0, group="min", analysis="min")]
     for order in ([slow, middle, fast], [fast, middle, slow]):
-        least, greatest = path.extremes(order)
-        assert least == pytest.approx(5.0) and greatest == pytest.approx(40.0)
+        for others in (select + early, select[::-1] + early[::-1]):
+            found = path.figures(order + others)
+            assert found["sta_margin_min_pct"] == pytest.approx(5.0)
+            assert found["sta_excess_max_pct"] == pytest.approx(40.0)
+            assert found["select_margin_min_pct"] == pytest.approx(-4.0)
+            assert found["min_margin_min_pct"] == pytest.approx(-3.0)
 
 
 def test_no_points_and_a_nonpositive_spice_delay_fail():
-    with pytest.raises(path.PathError, match="no points"):
-        path.extremes([])
+    with pytest.raises(path.PathError, match="no points for sta_margin_min_pct"):
+        path.figures([])
+    with pytest.raises(path.PathError, match="no points for select_margin_min_pct"):
+        path.figures([point(110.0, 100.0), point(90.0, 100.0, group="min", analysis="min")])
     with pytest.raises(path.PathError, match="not positive"):
         point(0.05, 0.0).excess
 
 
 def test_report_lines_and_figures():
-    points = [point(0.1200, 0.1000, load=0.02, slew=0.5, edge="fall"), point(0.0990, 0.1000)]
-    lines = path.report("tt_025C_1v80", points, 0.0, 50.0)
-    assert lines[0] == "tt_025C_1v80 X load 20 fF, input 500 ps fall: OpenSTA 120.00 ps, ngspice 100.00 ps, +20.00%, holds"
+    points = [point(0.1200, 0.1000, load=0.02, slew=0.5, edge="fall"), point(0.0990, 0.1000),
+              point(0.1000, 0.0990, group="select"), point(0.1010, 0.1000, group="min", analysis="min")]
+    lines = path.report("tt_025C_1v80", points, LIMITS)
+    assert lines[0] == "tt_025C_1v80 data X load 20 fF, input 500 ps fall, X fall, max: OpenSTA 120.00 ps, ngspice 100.00 ps, +20.00%, holds"
     assert lines[1].endswith("-1.00%, misses")
-    assert lines[2:] == ["sta_margin_min_pct = -1", "sta_excess_max_pct = 20"]
-    assert all("=" not in line for line in lines[:2])
+    assert lines[2].endswith("+1.01%, holds")
+    assert lines[3].endswith("+1.00%, misses")
+    assert lines[4:] == ["sta_margin_min_pct = -1", "sta_excess_max_pct = 20", "select_margin_min_pct = 1.0101",
+                         "min_margin_min_pct = -1"]
+    assert all("=" not in line for line in lines[:4])
+
+
+# CIRCUITS
+
+def test_select_transitions_follow_the_select_and_the_held_levels():
+    found = {(one.slew, one.edge, one.levels): one.out_edge for one in path.transitions(path.select_circuit(path.DRIVER))}
+    assert len(found) == 8
+    # in rising makes S fall and selects A0; A0 = 1 needs its inverter's input d0 at 0
+    assert found[0.05, "rise", (("d0", 0), ("d1", 1))] == "rise"
+    assert found[0.05, "rise", (("d0", 1), ("d1", 0))] == "fall"
+    # in falling makes S rise and selects A1
+    assert found[0.5, "fall", (("d0", 0), ("d1", 1))] == "fall"
+    assert found[0.5, "fall", (("d0", 1), ("d1", 0))] == "rise"
+
+
+def test_data_transitions_invert_once_and_hold_every_net_low():
+    for circuit in (path.data_circuit(), path.min_circuit(), path.min_chain_circuit()):
+        for one in path.transitions(circuit):
+            assert one.out_edge != one.edge
+            assert one.levels == tuple((net, 0) for net in circuit.held)
+
+
+def test_expected_loads_pass_through_a_chain():
+    assert path.expected_loads(path.data_circuit(), 0.02, 0.004) == {"a0": 0.02, "a1": 0.02}
+    loads = path.expected_loads(path.min_chain_circuit(), 0.02, 0.004)
+    assert loads == {"y": 0.02, "b1": 0.02, "a0": pytest.approx(0.024), "a1": pytest.approx(0.024)}
+
+
+def test_circuit_verilog_names_ports_and_instances():
+    circuit = path.min_chain_circuit()
+    text = circuit.verilog()
+    assert text.splitlines()[0] == "module min_chain (in, s, a1, b1, x);"
+    assert "  cimeta_mux2_1 second (.A0(y), .A1(b1), .S(s), .X(x));" in text
 
 
 # LIBERTY
 
 def test_library_facts():
-    max_capacitance, voltage, thresholds = path.library_facts(LIBERTY)
-    assert (max_capacitance, voltage, thresholds) == (0.02, 1.8, THRESHOLDS)
+    assert path.library_facts(LIBERTY) == (0.02, 0.003, 1.8, THRESHOLDS)
 
 
 def test_liberty_without_max_capacitance_or_thresholds_fails(tmp_path):
@@ -82,8 +136,11 @@ def test_liberty_without_max_capacitance_or_thresholds_fails(tmp_path):
     broken.write_text(text.replace("slew_upper_threshold_pct_fall : 80 ;", "slew_upper_threshold_pct_fall : 90 ;"))
     with pytest.raises(ValueError, match="slew_upper_threshold_pct_rise and slew_upper_threshold_pct_fall differ"):
         path.library_facts(broken)
-    broken.write_text(text.replace("cell (cimeta_inv_2)", "cell (cimeta_inv_4)"))
+    broken.write_text(text.replace("cell (cimeta_inv_2)", "cell (cimeta_inv_8)"))
     with pytest.raises(path.PathError, match="no cell cimeta_inv_2"):
+        path.library_facts(broken)
+    broken.write_text(text.replace("cell (cimeta_inv_4)", "cell (cimeta_inv_8)"))
+    with pytest.raises(path.PathError, match="no cell cimeta_inv_4"):
         path.library_facts(broken)
 
 
@@ -104,49 +161,66 @@ def test_missing_liberty_or_netlist_fails(tmp_path):
         path.compare(corner, tmp_path, tmp_path / "work")
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "cimeta_inv_2.spice").write_text("")
+    with pytest.raises(path.PathError, match="cimeta_inv_4.spice: no extracted netlist"):
+        path.compare(corner, tmp_path, tmp_path / "work")
+    (tmp_path / "extracted" / "cimeta_inv_4.spice").write_text("")
     with pytest.raises(path.PathError, match="cimeta_mux2_1.spice: no extracted netlist"):
         path.compare(corner, tmp_path, tmp_path / "work")
 
 
 # OPENSTA REPORT
 
-# report.txt is what the bench's OpenSTA script printed at tt_025C_1v80 with 20 fF on X.
+# report.txt is what the bench's OpenSTA script printed for the data circuit at tt_025C_1v80 with 20 fF on X.
+DATA_LOADS = {"a0": 0.02, "a1": 0.02}
+
+
 def test_report_is_read():
-    delays = path.read_sta((CASES / "report.txt").read_text(), 0.02)
-    assert delays[0.03, "rise"] == pytest.approx(0.109670)
-    assert delays[0.5, "fall"] == pytest.approx(0.318176)
-    assert len(delays) == 4
+    delays = path.read_sta((CASES / "report.txt").read_text(), path.data_circuit(), DATA_LOADS, 0.03)
+    assert delays == {(0.03, "rise", "fall"): pytest.approx(0.114936), (0.03, "fall", "rise"): pytest.approx(0.160829)}
+    delays = path.read_sta((CASES / "report_500ps.txt").read_text(), path.data_circuit(), DATA_LOADS, 0.5)
+    assert delays[0.5, "fall", "rise"] == pytest.approx(0.326956)
 
 
 @pytest.mark.parametrize("case, message", [
     ("garbled_line.txt", "report_case:6: unparsed line 'Warning: unexpected text'"),
-    ("garbled_number.txt", "report_case:22: '0.19o378' is not a number"),
+    ("garbled_number.txt", "report_case:15: '0.16o829' is not a number"),
     ("truncated.txt", "ends before its last line"),
 ])
 def test_garbled_or_truncated_report_fails(case, message):
     with pytest.raises(path.PathError, match=message):
-        path.read_sta((CASES / case).read_text(), 0.02, source="report_case")
+        path.read_sta((CASES / case).read_text(), path.data_circuit(), DATA_LOADS, 0.03, source="report_case")
 
 
 def test_report_with_a_wrong_passed_load_or_path_fails():
     text = (CASES / "report.txt").read_text()
-    with pytest.raises(path.PathError, match="added 0.02 pF .* where the load on X is 0.03 pF"):
-        path.read_sta(text, 0.03)
-    with pytest.raises(path.PathError, match="expected a0 and a1"):
-        path.read_sta(text.replace("passed a1", "passed b1"), 0.02)
+    circuit = path.data_circuit()
+    with pytest.raises(path.PathError, match=r"added 0.02 pF \(max\) and 0.02 pF \(min\) to a0, where it should add 0.03 pF"):
+        path.read_sta(text, circuit, {"a0": 0.03, "a1": 0.02}, 0.03)
+    with pytest.raises(path.PathError, match="added load to a0, b1, expected a0, a1"):
+        path.read_sta(text.replace("passed a1", "passed b1"), circuit, DATA_LOADS, 0.03)
     with pytest.raises(path.PathError, match="runs through in driver/A driver/Y mux/A1 mux/X x"):
-        path.read_sta(text.replace("point mux/A0", "point mux/A1"), 0.02)
-    with pytest.raises(path.PathError, match="2 paths from in rise at 0.03 ns"):
-        path.read_sta(text.replace("path 0.03 rise 1", "path 0.03 rise 2"), 0.02)
-    with pytest.raises(path.PathError, match="no path for the input fall at 0.5 ns"):
-        path.read_sta(text.replace("path 0.5 fall 1", "path 0.25 fall 1"), 0.02)
+        path.read_sta(text.replace("point mux/A0", "point mux/A1"), circuit, DATA_LOADS, 0.03)
+    with pytest.raises(path.PathError, match="2 paths from in rise to x fall at 0.03 ns"):
+        path.read_sta(text.replace("path 0.03 rise fall 1", "path 0.03 rise fall 2"), circuit, DATA_LOADS, 0.03)
+    with pytest.raises(path.PathError, match="no path from in fall to x rise at 0.03 ns"):
+        path.read_sta(text.replace("path 0.03 fall rise 1", "path 0.03 fall fall 1"), circuit, DATA_LOADS, 0.03)
+    with pytest.raises(path.PathError, match="a path at 0.5 ns in the report for 0.03 ns"):
+        path.read_sta(text.replace("path 0.03 fall rise 1", "path 0.5 fall rise 1"), circuit, DATA_LOADS, 0.03)
 
 
 def test_sta_run_on_scalar_cells(tmp_path):
     # Rising input: inverter cell_fall 23 ps, mux cell_fall 41 ps. Falling: 11 ps and 37 ps.
-    delays = path.run_sta(tmp_path, LIBERTY, 0.02)
-    assert delays == {(0.03, "rise"): pytest.approx(0.064), (0.03, "fall"): pytest.approx(0.048),
-                      (0.5, "rise"): pytest.approx(0.064), (0.5, "fall"): pytest.approx(0.048)}
+    delays = path.run_sta(tmp_path, LIBERTY, path.data_circuit(), 0.02, DATA_LOADS)
+    assert delays == {(0.03, "rise", "fall"): pytest.approx(0.064), (0.03, "fall", "rise"): pytest.approx(0.048),
+                      (0.5, "rise", "fall"): pytest.approx(0.064), (0.5, "fall", "rise"): pytest.approx(0.048)}
+
+
+def test_sta_run_of_a_chain_in_min_analysis(tmp_path):
+    # Rising input: inverter cell_fall 23 ps and two mux cell_fall 41 ps. Falling: 11 ps and two 37 ps.
+    circuit = path.min_chain_circuit()
+    delays = path.run_sta(tmp_path, LIBERTY, circuit, 0.02, path.expected_loads(circuit, 0.02, 0.003))
+    assert delays[0.05, "rise", "fall"] == pytest.approx(0.105)
+    assert delays[0.5, "fall", "rise"] == pytest.approx(0.085)
 
 
 # PASSED-LOAD PROCEDURE
@@ -219,15 +293,16 @@ def test_instances_follow_the_subcircuit_ports(tmp_path):
     netlist = tmp_path / "mux.spice"
     netlist.write_text(".subckt cimeta_mux2_1 VGND X S\n+ A1 A0 VPWR VNB VPB\n.ends\n")
     ports = path.subckt_ports(netlist, "cimeta_mux2_1")
-    assert path.instance("xmux", "cimeta_mux2_1", ports) == "xmux 0 x s a1 a0 vpwr 0 vpwr cimeta_mux2_1"
+    nets = {"A0": "a0", "A1": "a1", "S": "s", "X": "x"}
+    assert path.instance("xmux", "cimeta_mux2_1", ports, nets) == "xmux 0 x s a1 a0 vpwr 0 vpwr cimeta_mux2_1"
     with pytest.raises(path.PathError, match="0 subcircuits named cimeta_inv_2"):
         path.subckt_ports(netlist, "cimeta_inv_2")
     with pytest.raises(path.PathError, match="no such netlist"):
         path.subckt_ports(tmp_path / "none.spice", "cimeta_mux2_1")
     with pytest.raises(path.PathError, match="port Z has no net"):
-        path.instance("xmux", "cimeta_mux2_1", ports + ["Z"])
+        path.instance("xmux", "cimeta_mux2_1", ports + ["Z"], nets)
     with pytest.raises(path.PathError, match="no port S"):
-        path.instance("xmux", "cimeta_mux2_1", [port for port in ports if port != "S"])
+        path.instance("xmux", "cimeta_mux2_1", [port for port in ports if port != "S"], nets)
 
 
 def ramp_block(vdd, input_start, input_stop, x_start, x_stop, rising):
@@ -241,14 +316,17 @@ def ramp_block(vdd, input_start, input_stop, x_start, x_stop, rising):
     return {"time": time, "v(in)": wave_in, "v(x)": wave_x}
 
 
+ONE_SLEW = dataclasses.replace(path.data_circuit(), slews=(0.03,))
+
+
 def test_spice_delays_from_50_percent_to_50_percent():
     vdd = 1.8
     start = decks.START
     blocks = [ramp_block(vdd, start, start + 0.1e-9, start + 0.2e-9, start + 0.3e-9, True),
               ramp_block(vdd, start, start + 0.1e-9, start + 0.3e-9, start + 0.5e-9, False)]
-    delays = path.spice_delays(blocks, vdd, [0.0], THRESHOLDS, slews=(0.03,))
-    assert delays[0.0, 0.03, "rise"] == pytest.approx(0.2, abs=1e-6)
-    assert delays[0.0, 0.03, "fall"] == pytest.approx(0.35, abs=1e-6)
+    delays = path.spice_delays(blocks, vdd, ONE_SLEW, [0.0], THRESHOLDS)
+    assert delays[0.0, 0.03, "rise", "fall"] == pytest.approx(0.2, abs=1e-6)
+    assert delays[0.0, 0.03, "fall", "rise"] == pytest.approx(0.35, abs=1e-6)
 
 
 def test_unsettled_or_missing_spice_data_fails():
@@ -257,11 +335,11 @@ def test_unsettled_or_missing_spice_data_fails():
     settled = ramp_block(vdd, start, start + 0.1e-9, start + 0.2e-9, start + 0.3e-9, True)
     unsettled = ramp_block(vdd, start, start + 0.1e-9, start + 0.2e-9, start + 2e-9, True)
     with pytest.raises(path.PathError, match="X ends at .* not within 1% of 0 V"):
-        path.spice_delays([unsettled, settled], vdd, [0.0], THRESHOLDS, slews=(0.03,))
+        path.spice_delays([unsettled, settled], vdd, ONE_SLEW, [0.0], THRESHOLDS)
     with pytest.raises(path.PathError, match="1 transients, expected 2"):
-        path.spice_delays([settled], vdd, [0.0], THRESHOLDS, slews=(0.03,))
+        path.spice_delays([settled], vdd, ONE_SLEW, [0.0], THRESHOLDS)
     with pytest.raises(path.PathError, match=r"no v\(x\)"):
-        path.spice_delays([{"time": settled["time"], "v(in)": settled["v(in)"]}, settled], vdd, [0.0], THRESHOLDS, slews=(0.03,))
+        path.spice_delays([{"time": settled["time"], "v(in)": settled["v(in)"]}, settled], vdd, ONE_SLEW, [0.0], THRESHOLDS)
 
 
 def test_no_corner_fails(monkeypatch):

@@ -44,6 +44,26 @@ library (cells) {
     }
   }
 
+  cell (cimeta_inv_4) {
+    area : 1 ;
+    pin (A) {
+      direction : input ;
+      capacitance : 0.009 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.009") ; }
+        cell_fall (scalar) { values ("0.018") ; }
+        rise_transition (scalar) { values ("0.015") ; }
+        fall_transition (scalar) { values ("0.015") ; }
+      }
+    }
+  }
+
   cell (cimeta_mux2_1) {
     area : 2 ;
     pin (A0) {
