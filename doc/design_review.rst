@@ -71,7 +71,7 @@ Rows R1 to R10 come from the review of the plan before design work, by reviewers
 Review of the mux
 -----------------
 
-Rows R11 to R13 come from the review of the plan's changes after the inverters, and were taken into the mux.
+Rows R11 to R13 come from the review of the plan's changes after the inverters, and were taken into the mux. Row C16 comes from timing paths through the mux with cells on all its inputs.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,11 @@ Rows R11 to R13 come from the review of the plan's changes after the inverters, 
      - medium
      - Nothing is subtracted on the data arcs, and our own check stands beside signoff's. signoff's arcs check passed the mux at both corners, but at ss it took A0's sum of 0.0558 fJ in Liberty against 0.0019 fJ in ngspice, so it does not judge this sum by its factor. No pending row is kept, because nothing fails.
      - ``tests/test_balance.py``: the rise and fall energies of A0 and A1 to X cancel within 0.1 fJ at every table point of both built Liberty files (at most 0.055 fJ at tt and 0.065 fJ at ss, against rise energies of 4.3 to 7.0 fJ).
+   * - C16
+     - Select paths came out up to 24% fast in max analysis, data paths up to 59% slow in min analysis.
+     - high
+     - S to X arcs take the data drivers' time, and min analysis keeps Liberty's delays.
+     - Rows ``passed_load_select_margin`` and ``passed_load_min_margin``.
 
 Repairs after the first cells
 -----------------------------

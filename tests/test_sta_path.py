@@ -183,7 +183,7 @@ def test_report_is_read():
 
 @pytest.mark.parametrize("case, message", [
     ("garbled_line.txt", "report_case:6: unparsed line 'Warning: unexpected text'"),
-    ("garbled_number.txt", "report_case:15: '0.16o829' is not a number"),
+    ("garbled_number.txt", "report_case:16: '0.16o829' is not a number"),
     ("truncated.txt", "ends before its last line"),
 ])
 def test_garbled_or_truncated_report_fails(case, message):
@@ -194,10 +194,17 @@ def test_garbled_or_truncated_report_fails(case, message):
 def test_report_with_a_wrong_passed_load_or_path_fails():
     text = (CASES / "report.txt").read_text()
     circuit = path.data_circuit()
-    with pytest.raises(path.PathError, match=r"added 0.02 pF \(max\) and 0.02 pF \(min\) to a0, where it should add 0.03 pF"):
+    with pytest.raises(path.PathError, match="added 0.02 pF to a0, where it should add 0.03 pF"):
         path.read_sta(text, circuit, {"a0": 0.03, "a1": 0.02}, 0.03)
     with pytest.raises(path.PathError, match="added load to a0, b1, expected a0, a1"):
-        path.read_sta(text.replace("passed a1", "passed b1"), circuit, DATA_LOADS, 0.03)
+        path.read_sta(text.replace("passed load a1", "passed load b1"), circuit, DATA_LOADS, 0.03)
+    with pytest.raises(path.PathError, match="a second load on a0"):
+        path.read_sta(text.replace("passed load a1", "passed load a0"), circuit, DATA_LOADS, 0.03)
+    with pytest.raises(path.PathError, match="select increments to no mux, expected mux"):
+        path.read_sta("".join(line for line in text.splitlines(True) if not line.startswith("passed select")),
+                      circuit, DATA_LOADS, 0.03)
+    with pytest.raises(path.PathError, match="gave mux a negative select increment"):
+        path.read_sta(text.replace("passed select mux 0.067635", "passed select mux -0.001"), circuit, DATA_LOADS, 0.03)
     with pytest.raises(path.PathError, match="runs through in driver/A driver/Y mux/A1 mux/X x"):
         path.read_sta(text.replace("point mux/A0", "point mux/A1"), circuit, DATA_LOADS, 0.03)
     with pytest.raises(path.PathError, match="2 paths from in rise to x fall at 0.03 ns"):
@@ -224,52 +231,115 @@ def test_sta_run_of_a_chain_in_min_analysis(tmp_path):
 
 
 # PASSED-LOAD PROCEDURE
+LINEAR = CASES / "linear.lib"   # inverter delays of 10 ps + 2 ps/fF rising and 5 ps + 1 ps/fF falling
 
-def net_loads(tmp_path, design, before, nets):
-    """Wire and total capacitance (pF) of nets after cimeta_mux_passed_load, and what it returned."""
+
+def run_procedure(tmp_path, design, before, after=(), liberty=LIBERTY):
     script = tmp_path / "procedure.tcl"
     script.write_text("\n".join([
-        f"read_liberty {LIBERTY}",
+        f"read_liberty {liberty}",
         f"read_verilog {CASES / design}.v",
         f"link_design {design}",
         *before,
         f"source {path.PROCEDURE}",
         'foreach entry [cimeta_mux_passed_load] { puts "added [join $entry]" }',
-        *(f'puts "net {net} [sta::capacitance_sta_ui [[get_nets {net}] wire_capacitance [sta::cmd_scene] max]] '
-          f'[sta::capacitance_sta_ui [[get_nets {net}] capacitance [sta::cmd_scene] max]]"' for net in nets),
+        *after,
         "",
     ]))
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+
+
+def net_loads(tmp_path, design, before, nets, liberty=LIBERTY):
+    """{net: pF} and {mux: [rise, fall] ns} that cimeta_mux_passed_load returned, and the wire capacitance in
+    max and min analysis and the total in max analysis (pF) of nets after it."""
+    result = run_procedure(tmp_path, design, before, [
+        f'puts "net {net} [sta::capacitance_sta_ui [[get_nets {net}] wire_capacitance [sta::cmd_scene] max]] '
+        f'[sta::capacitance_sta_ui [[get_nets {net}] wire_capacitance [sta::cmd_scene] min]] '
+        f'[sta::capacitance_sta_ui [[get_nets {net}] capacitance [sta::cmd_scene] max]]"' for net in nets], liberty)
     assert result.returncode == 0, result.stdout + result.stderr
-    added, loads = {}, {}
+    added, selects, loads = {}, {}, {}
     for line in result.stdout.splitlines():
-        kind, name, *values = line.split()
-        (added if kind == "added" else loads)[name] = [float(value) for value in values]
-    return added, loads
+        words = line.split()
+        if words[:2] == ["added", "load"]:
+            added[words[2]] = float(words[3])
+        elif words[:2] == ["added", "select"]:
+            selects[words[2]] = [float(value) for value in words[3:]]
+        else:
+            assert words[0] == "net", line
+            loads[words[1]] = [float(value) for value in words[2:]]
+    return added, selects, loads
 
 
-def test_procedure_adds_the_load_on_x_to_the_driving_nets(tmp_path):
-    added, loads = net_loads(tmp_path, "chain", ["set_load 0.011 [get_ports x]"], ["a0", "a1", "y", "b1"])
+def test_procedure_adds_the_load_on_x_to_the_driving_nets_in_max_analysis(tmp_path):
+    added, _, loads = net_loads(tmp_path, "chain", ["set_load 0.011 [get_ports x]"], ["a0", "a1", "y", "b1"])
     # second mux: X carries 11 fF, which goes onto y and b1
-    assert added["y"] == pytest.approx([0.011, 0.011]) and added["b1"] == pytest.approx([0.011, 0.011])
-    assert loads["b1"][0] == pytest.approx(0.011)
+    assert added["y"] == pytest.approx(0.011) and added["b1"] == pytest.approx(0.011)
+    assert loads["b1"][:2] == pytest.approx([0.011, 0.0])
     # first mux: y carries the second mux's A0 (3 fF) and the 11 fF passed to it
-    assert loads["y"] == pytest.approx([0.011, 0.014])
-    assert added["a0"] == pytest.approx([0.014, 0.014]) and loads["a0"] == pytest.approx([0.014, 0.017])
-    assert loads["a1"][0] == pytest.approx(0.014)
+    assert loads["y"] == pytest.approx([0.011, 0.0, 0.014])
+    assert added["a0"] == pytest.approx(0.014) and loads["a0"] == pytest.approx([0.014, 0.0, 0.017])
+    assert loads["a1"][:2] == pytest.approx([0.014, 0.0])
 
 
 def test_procedure_keeps_an_earlier_load_on_the_driving_net(tmp_path):
-    added, loads = net_loads(tmp_path, "chain", ["set_load 0.011 [get_ports x]", "set_load 0.002 [get_nets b1]"], ["b1"])
-    assert added["b1"] == pytest.approx([0.011, 0.011])
-    assert loads["b1"][0] == pytest.approx(0.013)
+    added, _, loads = net_loads(tmp_path, "chain", ["set_load 0.011 [get_ports x]", "set_load 0.002 [get_nets b1]"], ["b1"])
+    assert added["b1"] == pytest.approx(0.011)
+    assert loads["b1"][:2] == pytest.approx([0.013, 0.002])
+
+
+def test_procedure_keeps_a_parasitic_network_capacitance_in_min_analysis(tmp_path):
+    # chain.spef puts 10 fF of wire on a0
+    _, _, loads = net_loads(tmp_path, "chain", [f"read_spef {CASES / 'chain.spef'}", "set_load 0.011 [get_ports x]"], ["a0"])
+    assert loads["a0"][:2] == pytest.approx([0.024, 0.010])
 
 
 def test_a_net_on_both_data_inputs_takes_the_load_once(tmp_path):
-    added, loads = net_loads(tmp_path, "shared", ["set_load 0.02 [get_ports x]"], ["a"])
-    assert added == {"a": pytest.approx([0.02, 0.02])}
+    added, _, loads = net_loads(tmp_path, "shared", ["set_load 0.02 [get_ports x]"], ["a"])
+    assert added == {"a": pytest.approx(0.02)}
     assert loads["a"][0] == pytest.approx(0.02)
+
+
+def arrivals(tmp_path, design, before, liberty=LINEAR):
+    """Max and min arrivals (ns) at x from in rising, after the procedure."""
+    result = run_procedure(tmp_path, design, before, [
+        f"set ends [find_timing_paths -unconstrained -rise_from [get_ports in] -{edge}_to [get_ports x] -path_delay {delay}]\n"
+        f'puts "arrival {delay} {edge} [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]"'
+        for delay in ("max", "min") for edge in ("rise", "fall")], liberty)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found, selects = {}, {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[0] == "arrival":
+            found[words[1], words[2]] = float(words[3])
+        elif words[:2] == ["added", "select"]:
+            selects[words[2]] = [float(value) for value in words[3:]]
+    return found, selects
+
+
+def test_select_arcs_take_the_time_that_the_data_drivers_need(tmp_path):
+    # X carries 10 fF and A0 has 3 fF, so each driver delivers 13 fF more: 26 ps rising and 13 ps falling.
+    # The select inverter drives S (4 fF): 18 ps rising and 9 ps falling, and S to X is 50 ps.
+    found, selects = arrivals(tmp_path, "select", ["set_load 0.01 [get_ports x]"])
+    assert selects == {"mux": pytest.approx([0.026, 0.013])}
+    assert found["max", "rise"] == pytest.approx(0.009 + 0.05 + 0.026)
+    assert found["max", "fall"] == pytest.approx(0.009 + 0.05 + 0.013)
+    assert found["min", "rise"] == pytest.approx(0.009 + 0.05)
+    assert found["min", "fall"] == pytest.approx(0.009 + 0.05)
+
+
+def test_select_increments_reach_through_a_chain(tmp_path):
+    # second: 11 fF on X and 3 fF of A0 go onto y and, through first, onto a0, whose inverter gives 28 and 14 ps.
+    # first: y's 14 fF and 3 fF of A0 go onto a0, 34 and 17 ps. a1 and b1 are ideal ports and add nothing.
+    _, selects, _ = net_loads(tmp_path, "chain", ["set_load 0.011 [get_ports x]"], [], LINEAR)
+    assert selects == {"second": pytest.approx([0.028, 0.014]), "first": pytest.approx([0.034, 0.017])}
+
+
+def test_a_constant_data_input_fails(tmp_path):
+    result = run_procedure(tmp_path, "chain", ["set_load 0.011 [get_ports x]", "set_case_analysis 0 [get_ports a1]"],
+                           liberty=LINEAR)
+    assert result.returncode != 0
+    assert "first/A1 has no max rise arrival" in result.stdout + result.stderr
 
 
 def test_a_mux_loop_fails(tmp_path):

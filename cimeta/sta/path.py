@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -103,11 +104,7 @@ def select_circuit(driver):
 
 def min_circuit():
     """cimeta_inv_2 into A0 of the mux, S low, timed in min analysis."""
-    return Circuit("min_single", "min", "min", (0.05, 0.5),
-                   (("driver", DRIVER, {"A": "in", "Y": "a0"}),
-                    ("mux", MUX, {"A0": "a0", "A1": "a1", "S": "s", "X": "x"})),
-                   ("s", "a1"), (("s", 0),),
-                   ("in", "driver/A", "driver/Y", "mux/A0", "mux/X", "x"))
+    return dataclasses.replace(data_circuit(), name="min_single", group="min", analysis="min", slews=(0.05, 0.5))
 
 
 def min_chain_circuit():
@@ -311,7 +308,8 @@ def sta_script(lib, netlist, circuit, load, slew):
 
 
 REPORT = {
-    "passed": re.compile(r"passed (\S+) (\S+) (\S+)"),
+    "load": re.compile(r"passed load (\S+) (\S+)"),
+    "select": re.compile(r"passed select (\S+) (\S+) (\S+)"),
     "path": re.compile(r"path (\S+) (rise|fall) (rise|fall) (\d+)"),
     "point": re.compile(r"point (\S+) (\S+)"),
     "done": re.compile(r"done"),
@@ -331,7 +329,7 @@ def report_number(text, where):
 def read_sta(text, circuit, loads, slew, source="sta output"):
     """{(slew, edge, out_edge): delay in ns} from what the script printed for one slew; every line must be one of
     its own. loads gives the pF that the procedure must have added to each net."""
-    passed, paths = {}, {}
+    passed, selects, paths = {}, {}, {}
     current = None
     done = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -345,8 +343,14 @@ def read_sta(text, circuit, loads, slew, source="sta output"):
         if done:
             raise PathError(f"{where}: {line!r} after the end of the report")
         match = REPORT[kind].fullmatch(line)
-        if kind == "passed":
-            passed[match.group(1)] = (report_number(match.group(2), where), report_number(match.group(3), where))
+        if kind == "load":
+            if match.group(1) in passed:
+                raise PathError(f"{where}: a second load on {match.group(1)}")
+            passed[match.group(1)] = report_number(match.group(2), where)
+        elif kind == "select":
+            if match.group(1) in selects:
+                raise PathError(f"{where}: a second select increment for {match.group(1)}")
+            selects[match.group(1)] = (report_number(match.group(2), where), report_number(match.group(3), where))
         elif kind == "path":
             key = (report_number(match.group(1), where), match.group(2), match.group(3))
             if int(match.group(4)) != 1:
@@ -367,10 +371,18 @@ def read_sta(text, circuit, loads, slew, source="sta output"):
     if set(passed) != set(loads):
         raise PathError(f"{source}: the procedure added load to {', '.join(sorted(passed)) or 'no net'}, "
                         f"expected {', '.join(sorted(loads))}")
-    for net, values in passed.items():
-        if any(abs(value - loads[net]) > 1e-6 for value in values):
-            raise PathError(f"{source}: the procedure added {values[0]:g} pF (max) and {values[1]:g} pF (min) to {net}, "
-                            f"where it should add {loads[net]:g} pF")
+    for net, value in passed.items():
+        if abs(value - loads[net]) > 1e-6:
+            raise PathError(f"{source}: the procedure added {value:g} pF to {net}, where it should add {loads[net]:g} pF")
+
+    # select increments
+    muxes = {label for label, _ in circuit.muxes()}
+    if set(selects) != muxes:
+        raise PathError(f"{source}: the procedure gave select increments to {', '.join(sorted(selects)) or 'no mux'}, "
+                        f"expected {', '.join(sorted(muxes))}")
+    for mux, values in selects.items():
+        if min(values) < 0:
+            raise PathError(f"{source}: the procedure gave {mux} a negative select increment ({values[0]:g} and {values[1]:g} ns)")
 
     # delays
     extra = [key for key in paths if key[0] != slew]

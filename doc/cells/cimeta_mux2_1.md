@@ -27,7 +27,7 @@ In our layout each pass-gate column is one poly line, because the PMOS row place
 
 ## Unrestored output
 
-X is not restored, so the driver of A0 or A1 also charges X's load through the conducting gate. Liberty gives A0 and A1 only their own capacitance, X carries a max_capacitance of 0.02 pF, and a block flow runs `cimeta_mux_passed_load` (`cimeta/sta/passed_load.tcl`) before timing, which adds X's load to every net that drives a data input. `doc/passed_load.md` describes the procedure and the path comparison that bounds it.
+X is not restored, so the driver of A0 or A1 also charges X's load through the conducting gate, on a data edge and on a select edge alike. Liberty gives A0 and A1 only their own capacitance, its S to X arc is characterised from ideal sources on A0 and A1, and X carries a max_capacitance of 0.02 pF. A block flow runs `cimeta_mux_passed_load` (`cimeta/sta/passed_load.tcl`) before timing. In max analysis it adds X's load to every net that drives a data input, and adds to each S to X arc the time that those drivers need to charge X, which each driver's own Liberty gives (26.5 ps rising and 13.2 ps falling for cimeta_inv_2 on A0 and A1 with 5 fF on X at tt). Min analysis keeps Liberty's delays. `doc/passed_load.md` describes the procedure and the path comparison that bounds it.
 
 The supplies never charge X, so no load energy is subtracted from the mux's internal energy.
 
@@ -41,7 +41,7 @@ Figures at tt_025C_1v80, 50 ps input transition and 5 fF, interpolated from each
 | sky130_fd_sc_hd__mux2_1 | 11.26 | 131.8 / 294.5 | 139.3 to 206.1 / 322.0 to 327.1 |
 | sky130_fd_sc_hs__mux2_1 | 14.39 | 97.5 to 99.8 / 134.6 to 155.5 | 106.7 to 152.8 / 166.0 to 188.7 |
 
-Our A0 to X figure is taken from an ideal ramp on A0, while the kit's muxes are buffered, so the fair comparison is a path. Each library's inv_2 drives A0 of its own mux with S = 0, timed by OpenSTA 3.1 on that library's Liberty at 50 ps on the inverter's input and 5 fF on X, and with `cimeta_mux_passed_load` for ours.
+Our A0 to X and S to X figures are taken with ideal sources on A0 and A1, while the kit's muxes are buffered, so the fair comparison is a path. Each library's inv_2 drives A0 of its own mux with S = 0, timed by OpenSTA 3.1 on that library's Liberty at 50 ps on the inverter's input and 5 fF on X, and with `cimeta_mux_passed_load` for ours.
 
 | path | X rise (ps) | X fall (ps) |
 |---|---|---|
@@ -49,4 +49,4 @@ Our A0 to X figure is taken from an ideal ramp on A0, while the kit's muxes are 
 | sky130_fd_sc_hd__inv_2 to sky130_fd_sc_hd__mux2_1 | 159.7 | 307.6 |
 | sky130_fd_sc_hs__inv_2 to sky130_fd_sc_hs__mux2_1 | 123.1 | 167.5 |
 
-These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 by a scratch script and an OpenSTA run that are not committed. The settled-start characterisation moved our tables within the bounds given in `doc/characterization.md`, and these figures were not read again.
+These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 by a scratch script and an OpenSTA run that are not committed. On 2026-12-21 an OpenSTA run of the passed_load bench's data circuit at 50 ps and 5 fF, also not committed, gave our row the same figures from the Liberty and the procedure of this release.
