@@ -321,6 +321,25 @@ def test_a_low_pulse_is_timed_from_its_trailing_edge_where_the_clock_crosses_hal
     assert abs(timer - trailing) <= 1e-12
 
 
+# Below half its ramp a pulse turns back before its rail, at 50% plus width / 2R of the swing: 0.131 ns on the
+# 1 ns transition's ramp is the latch's GATE high pulse at tt, 0.3 ns on a 1 ns ramp and 0.15 ns on the 0.25 ns
+# transition's ramp lie under half of them too.
+@pytest.mark.xfail(strict=True, reason="place_lines holds a pulse under its ramp at width / R of the swing until R after its start")
+@pytest.mark.parametrize("timer", ["related", "trailing"])
+@pytest.mark.parametrize("ramp, pulse", [(1e-9 / 0.6, 0.131e-9), (1e-9, 0.3e-9), (0.25e-9 / 0.6, 0.15e-9)])
+def test_a_pulse_under_half_its_ramp_crosses_half_its_swing_the_pulse_apart(tmp_path, timer, ramp, pulse):
+    race = next(race for race in constraints.flop_races(flop(), "Q") if race.kind == "pulse" and race.timer == timer)
+    timer_at, time, clock = pulse_run(tmp_path, race, ramp, pulse)
+    towards = "rise" if clock[0] < VDD / 2 else "fall"
+    leading = measure.crossing(time, clock, VDD / 2, towards)
+    trailing = measure.crossing(time, clock, VDD / 2, "fall" if towards == "rise" else "rise", leading)
+    assert leading == pytest.approx(decks.START + ramp / 2, abs=PS)
+    assert trailing - leading == pytest.approx(pulse, abs=PS)
+    assert timer_at == pytest.approx(leading if timer == "related" else trailing, abs=PS)
+    turn = (0.5 + pulse / (2 * ramp)) * VDD
+    assert (np.max(clock) if towards == "rise" else VDD - np.min(clock)) == pytest.approx(turn, abs=1e-3)
+
+
 @pytest.mark.parametrize("edge, old", [("rise", 1), ("fall", 0)])
 def test_a_pulse_reaches_the_rail_it_heads_for(tmp_path, edge, old):
     race = next(race for race in constraints.flop_races(flop(), "Q") if race.kind == "pulse" and race.edge == edge and race.old == old)
