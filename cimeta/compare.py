@@ -161,9 +161,9 @@ def bound(entry, row, column, old):
     if entry.kind in ("delay", "slew"):
         return max(SHARE * abs(old), TIME_FLOOR)
     if entry.kind in ("constraint", "pulse width"):
-        table = constraints.Table("", None, entry.index_1, entry.index_2)
-        point = (row, column) if entry.index_2 else (column, None)    # a table of one row runs over index_1
-        return constraints.resolution(table, point) * 1e9
+        # a table of one row runs over index_1
+        slews = [entry.index_1[row], entry.index_2[column]] if entry.index_2 else [entry.index_1[column]]
+        return constraints.widest_bracket("pulse" if entry.kind == "pulse width" else "setup", slews) * 1e9
     return SHARE * abs(old)
 
 

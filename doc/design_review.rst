@@ -171,7 +171,7 @@ These rows come from reading the landed code of the inverters, tap and fill cell
 Characterisation within its share
 ---------------------------------
 
-Rows R20, R22, R24 and R25 come from the review of the plan after the central cells, and were taken into the characteriser and the tests. Rows C10 to C15 come from reading the characterising code with small cases. The figures are those of ``python -m cimeta.characterize.run --workers 2`` on 2026-12-20 on an 8-core machine with little else running, against the CI run of 259cfc1.
+Rows R20, R22, R24 and R25 come from the review of the plan after the central cells, and were taken into the characteriser and the tests. Rows C10 to C15 come from reading the characterising code with small cases, and row C17 from a bisection of the latch's pulse of its own. The figures are those of ``python -m cimeta.characterize.run --workers 2`` on 2026-12-20 on an 8-core machine with little else running, against the CI run of 259cfc1.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ Rows R20, R22, R24 and R25 come from the review of the plan after the central ce
      - low
      - Inputs are pwl voltage sources again, so ngspice has a breakpoint at every corner, and the runs stop half a step off the grid as before.
      - ``doc/characterization.md`` lists the change against 259cfc1 with its reason.
+   * - C17
+     - A pulse under half its ramp never crossed 50%, so 20 pulse widths at 0.25 and 1 ns came out up to 0.73 ns long.
+     - medium
+     - The pulse turns back at 50% plus width / 2R of its swing.
+     - ``tests/test_constraints.py``, ``tests/test_pulse_width.py``.

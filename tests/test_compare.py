@@ -63,7 +63,8 @@ BOUNDS = [
     ("constraint", "t_latch pin D from GATE setup_falling rise_constraint at (1, 0.01)",
      "0.0511", "0.0179", "0.0177"),
     ("pulse width", "t_latch pin GATE from GATE min_pulse_width rise_constraint at (0.01)", "0.0941", "0.098", "0.0982"),
-    ("pulse width", "t_latch pin GATE from GATE min_pulse_width rise_constraint at (1)", "0.8606", "0.8938", "0.894"),
+    ("pulse width", "t_latch pin GATE from GATE min_pulse_width rise_constraint at (1)",        # 4 ps at every ramp
+     "0.8606", "0.8645", "0.8647"),
 ]
 
 

@@ -154,6 +154,17 @@ def test_a_trial_off_the_search_path_is_refused():
         constraints.bracket(table(), 0, trials, 2, VDD, 8 * PS)
 
 
+# ngspice held a first gap of 191.2805 ps and printed 191.281 ps, and its next trial lay 187.5 ps lower, at 3.7805 ps.
+@pytest.mark.parametrize("second, refused", [(3.7805 * PS, False), (3.7855 * PS, True)])
+def test_a_trial_carries_the_printing_of_the_first_gap_however_small_it_grows(second, refused):
+    trials = [Trial(0, 191.281 * PS, VDD, 0.5e-9, VDD, 1e-9, True), Trial(0, second, 0.0, 2e-9, 0.0, 1e-9, False)]
+    if refused:
+        with pytest.raises(ValueError, match="where the search goes to 3.781 ps"):
+            constraints.bracket(table(), 0, trials, 2, VDD, 187.5 * PS, widest=1e-9)
+    else:
+        assert constraints.bracket(table(), 0, trials, 2, VDD, 187.5 * PS, widest=1e-9) == (second, 191.281 * PS)
+
+
 def test_a_missing_trial_is_refused():
     trials = [Trial(0, 0.0, VDD, 1.1e-9, VDD, 1e-9, False)]
     with pytest.raises(ValueError, match="1 trials, where the search makes 2"):
@@ -208,11 +219,23 @@ def test_first_point_is_cold_and_the_rest_start_from_their_neighbours():
     assert (width, steps) == (constraints.NEAR_WIDTH, constraints.NEAR_STEPS)
 
 
-def test_a_pulse_starts_half_its_ramp_change_later():
+def test_a_pulse_starts_a_share_of_its_ramp_change_later_and_takes_more_trials():
     race = Race("pulse", "GATE", "rise", "GATE", "fall", ((0, 1), (0, 0), (1, 0)), "Q", 0, "related")
     found = Table("pulse_gate_0", race, [0.01, 0.25], [])
-    guess, _, _ = constraints.warm_start(found, (1, None))
-    assert guess == f"result_pulse_gate_0_0 + {0.5 * 0.24e-9 / 0.6:.6g}"
+    guess, width, steps = constraints.warm_start(found, (1, None))
+    assert guess == f"result_pulse_gate_0_0 + {constraints.SLOPE['pulse'] * 0.24e-9 / 0.6:.6g}"
+    assert (width, steps) == (pytest.approx(constraints.RAMP_SHARE * 0.24e-9 / 0.6), constraints.PULSE_STEPS)
+    trailing = Table("pulse_clk_0", Race("pulse", "CLK", "fall", "CLK", "rise", ((0, 1),), "Q", 0, "trailing"), [0.25, 1.0], [])
+    guess, _, _ = constraints.warm_start(trailing, (1, None))
+    assert guess == f"result_pulse_clk_0_0 + {constraints.TRAILING_SLOPE * 0.75e-9 / 0.6:.6g}"
+
+
+def test_a_pulse_bracket_must_close_to_the_resolution_at_every_ramp():
+    race = Race("pulse", "GATE", "rise", "GATE", "fall", ((0, 1), (0, 0), (1, 0)), "Q", 0, "related")
+    found = Table("pulse_gate_0", race, [0.01, 0.25, 1.0], [])
+    assert [constraints.resolution(found, (row, None)) for row in range(3)] == [constraints.RESOLUTION] * 3
+    setup = Table("setup_d_rise", SETUP, [0.01, 0.25, 1.0], [0.01, 0.25, 1.0])
+    assert constraints.resolution(setup, (2, 2)) == pytest.approx(constraints.RESOLUTION_SHARE * 1e-9 / 0.6)
 
 
 # LATCH
@@ -324,7 +347,6 @@ def test_a_low_pulse_is_timed_from_its_trailing_edge_where_the_clock_crosses_hal
 # Below half its ramp a pulse turns back before its rail, at 50% plus width / 2R of the swing: 0.131 ns on the
 # 1 ns transition's ramp is the latch's GATE high pulse at tt, 0.3 ns on a 1 ns ramp and 0.15 ns on the 0.25 ns
 # transition's ramp lie under half of them too.
-@pytest.mark.xfail(strict=True, reason="place_lines holds a pulse under its ramp at width / R of the swing until R after its start")
 @pytest.mark.parametrize("timer", ["related", "trailing"])
 @pytest.mark.parametrize("ramp, pulse", [(1e-9 / 0.6, 0.131e-9), (1e-9, 0.3e-9), (0.25e-9 / 0.6, 0.15e-9)])
 def test_a_pulse_under_half_its_ramp_crosses_half_its_swing_the_pulse_apart(tmp_path, timer, ramp, pulse):

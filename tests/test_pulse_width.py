@@ -107,7 +107,6 @@ def liberty_width(path):
     return table.values[0][table.index_1.index(TRANSITION)] * 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="the characteriser's pulse under half its ramp never crosses 50%, so the table holds about R / 2")
 def test_latch_gate_high_pulse_at_1_ns_agrees_with_a_direct_bisection(tmp_path):
     corner = corners.corner(CORNER)
     netlist = cells.ROOT / "build" / "extracted" / f"{CELL}.spice"

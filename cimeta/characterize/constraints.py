@@ -26,14 +26,20 @@ STORING_HOLD_STEPS = 11
 COLD_WIDTH = 32e-12     # s
 NEAR_WIDTH = 6e-12      # s
 RAMP_SHARE = 0.15
-SLOPE = {"setup": 0.0, "hold": 0.0, "pulse": 0.5}   # the latch's pulse width grew by about half the change of ramp
-# The flop's low pulse, timed from its trailing edge, grew by 0.05 to 0.2 of the change of ramp at 0.25 ns.
-TRAILING_SLOPE = 0.1
+SLOPE = {"setup": 0.0, "hold": 0.0, "pulse": 0.05}   # high pulses grew by 0.02 to 0.17 of the change of ramp
+# The flop's low pulse, timed from its trailing edge, grew by 0.13 to 0.21 of the change of ramp.
+TRAILING_SLOPE = 0.15
+# A pulse's width grows far less than its ramp, so every pulse bracket must close to RESOLUTION, which takes
+# more trials off the first row.
+PULSE_STEPS = 9
 COLD_GUESS = {"setup": 0.0, "hold": 0.0, "pulse": 0.1e-9}
-RESOLUTION = 4e-12      # s, widest bracket that gives a result, or RESOLUTION_SHARE of the point's longer ramp
+RESOLUTION = 4e-12      # s, widest bracket that gives a result, or for setup and hold RESOLUTION_SHARE of the point's longer ramp
 RESOLUTION_SHARE = 0.02
 REFERENCE_GAP = 2e-9    # s between the racing edges of the run that gives the reference delay
 SHORTEST_PULSE = 1e-12  # s, narrower pulses are simulated at this width
+# A pulse under its ramp turns back at its peak. Its trailing edge starts this much after the leading one ends,
+# because ngspice warns at every run of a pwl source with two points at one time.
+APEX = 1e-15            # s
 SETTLE = decks.SETTLE
 
 INDEX = [0.01, 0.25, 1.0]   # ns, related and constrained pin transitions of every constraint table
@@ -215,13 +221,20 @@ def warm_start(table, point):
         neighbour, moved = (row - 1, column), ramp(table.related[row]) - ramp(table.related[row - 1])
     shift = (TRAILING_SLOPE if table.race.timer == "trailing" else SLOPE[table.race.kind]) * moved
     guess = result(neighbour) + (f" + {shift:.6g}" if shift else "")
-    return guess, max(NEAR_WIDTH, RAMP_SHARE * abs(moved)), EDGE_STEPS
+    return guess, max(NEAR_WIDTH, RAMP_SHARE * abs(moved)), PULSE_STEPS if table.race.kind == "pulse" else EDGE_STEPS
+
+
+def widest_bracket(kind, slews):
+    """The widest bracket (s) that gives a result, for a race of kind at a point of these transitions (ns)."""
+    if kind == "pulse":
+        return RESOLUTION
+    return max(RESOLUTION, RESOLUTION_SHARE * ramp(max(slews)))
 
 
 def resolution(table, point):
     row, column = point
     slews = [table.related[row]] + ([table.constrained[column]] if column is not None else [])
-    return max(RESOLUTION, RESOLUTION_SHARE * ramp(max(slews)))
+    return widest_bracket(table.race.kind, slews)
 
 
 # RACE STIMULUS
@@ -257,10 +270,10 @@ def place_lines(cell, race, related_ramp, constrained_ramp, vdd, indent):
                   f"let timer_at = {start + related_ramp / 2:.9g}",
                   f"let lead_at = {start:.9g}",
                   "if pulse lt " + f"{related_ramp:.9g}",
-                  # the edges overlap: the pin turns back at pulse / ramp of its swing
-                  "  let lead_ramp = pulse",
-                  f"  let top = {rest:g} + ({peak - rest:g}) * pulse / {related_ramp:.9g}",
-                  f"  let trail_at = {start + related_ramp:.9g}",
+                  # the edges meet before the rail: the pin turns back at half its swing plus pulse / 2R of it
+                  f"  let lead_ramp = ({related_ramp:.9g} + pulse) / 2",
+                  f"  let top = {rest:g} + ({peak - rest:g}) * lead_ramp / {related_ramp:.9g}",
+                  f"  let trail_at = {start:.9g} + lead_ramp + {APEX:g}",
                   "else",
                   f"  let lead_ramp = {related_ramp:.9g}",
                   f"  let top = {peak:g}",
@@ -491,8 +504,10 @@ def bracket(table, point, trials, steps, vdd, width, widest=RESOLUTION):
     if len(trials) != steps:
         raise ValueError(f"{where}: {len(trials)} trials, where the search makes {steps}")
     expected = search_gaps(trials[0].gap, width, [trial.ok for trial in trials])
+    # The search starts from the first gap as ngspice holds it, and the log gives it with six digits, so that
+    # rounding stays in every later gap however small it grows.
     for trial, gap in zip(trials, expected):
-        if abs(trial.gap - gap) > 1e-5 * abs(gap) + 1e-16:
+        if abs(trial.gap - gap) > 1e-5 * (abs(gap) + abs(trials[0].gap)) + 1e-16:
             raise ValueError(f"{where}: trial at {trial.gap * 1e12:.6g} ps, where the search goes to {gap * 1e12:.6g} ps")
     passing, failing = [], []
     for trial in trials:

@@ -106,17 +106,17 @@ The constraint tables are 3 by 3 over the transition of GATE (index_1) and of D 
 | hold_falling, D rise and fall | GATE falling, then D the gap later | Q keeps its value, never passing 50% and ending within 10% of its rail |
 | min_pulse_width of GATE | GATE rising, then falling the gap later, with D at the other level from Q | Q takes the value of D no later than 110% of the reference delay after GATE rises |
 
-This is the latch's rule in the design review of the architecture, where the limit is the point at which the stored value is lost or D to Q grows by 10%. A trial in which Q ends short of its new rail, or never crosses 50%, counts as lost. The reference delay is the same race with its edges 2 ns apart in the order that stores the new value, timed from D for setup and hold and from GATE for the pulse. For setup it is the transparent D to Q. Each pulse width is the larger of the widths that store a 0 and a 1. A pulse narrower than its ramps is the sum of its two ramps, so it turns back before it reaches the rail. Both edges have the leading edge's slope, so the trailing edge crosses 50% the pulse width after the leading one, and a pulse timed from its trailing edge takes its deadline from there. `tests/test_constraints.py` runs such pulses in ngspice and finds the deadline within 1 ps of the measured crossing.
+This is the latch's rule in the design review of the architecture, where the limit is the point at which the stored value is lost or D to Q grows by 10%. A trial in which Q ends short of its new rail, or never crosses 50%, counts as lost. The reference delay is the same race with its edges 2 ns apart in the order that stores the new value, timed from D for setup and hold and from GATE for the pulse. For setup it is the transparent D to Q. Each pulse width is the larger of the widths that store a 0 and a 1. Both edges of a pulse have the leading edge's slope, so the trailing edge crosses 50% the pulse width after the leading one. A pulse narrower than its ramp R (rail to rail) turns back before it reaches the rail, at 50% plus width / 2R of the swing, and a pulse timed from its trailing edge takes its deadline from that edge's crossing. `tests/test_constraints.py` runs such pulses in ngspice, also under half their ramp, and finds both crossings, the turning level and the deadline where they belong. `tests/test_pulse_width.py` finds the latch's GATE high pulse at tt and 1 ns by a bisection of its own on the extracted latch and requires the Liberty within 5% or 2 ps (on 2026-12-21, 129.3 ps against 131.2 ps). signoff's arcs check tries each pulse width at the 0.01 ns point only.
 
 The bisection runs inside the session, in ngspice's control language. Its first trial is at a guess, and it steps away from it by a first step that doubles until it has a passing and a failing gap, then halves the bracket. The number of trials is fixed, so each table costs the same:
 
 | point | guess | first step | trials |
 |---|---|---|---|
 | first of the table | 0 (pulse 0.1 ns) | 32 ps | 9 |
-| rest of the first row or column | its neighbour's result (a pulse adds half the change of ramp) | 15% of the change of ramp from that neighbour, at least 6 ps | 7 |
+| rest of the first row or column | its neighbour's result (a pulse adds 5% of the change of ramp, and 15% where it is timed from its trailing edge) | 15% of the change of ramp from that neighbour, at least 6 ps | 7 (a pulse 9) |
 | every other point | its neighbour's result plus the change that the row before shows between the same two columns | 6 ps | 6 |
 
-The result is the smallest passing gap. Every trial prints its gap, Q's last level, the last time Q was on its old side of 50%, Q's extreme and the deadline, and the characteriser takes each verdict again from those figures, checks that the gaps follow the search, and fails a point whose trials disagree with it, have no bracket, or leave a bracket wider than 4 ps or 2% of the point's longer ramp. A session that ngspice aborts fails the run, as for every other cell.
+The result is the smallest passing gap. Every trial prints its gap, Q's last level, the last time Q was on its old side of 50%, Q's extreme and the deadline, and the characteriser takes each verdict again from those figures, checks that the gaps follow the search, and fails a point whose trials disagree with it, have no bracket, or leave a bracket wider than 4 ps (for setup and hold, or 2% of the point's longer ramp where that is more). A session that ngspice aborts fails the run, as for every other cell.
 
 ### Sessions
 
@@ -157,6 +157,20 @@ These values moved past their bounds, each for a reason that a run shows:
 | cimeta_dff_1 leakage when !D&CLK&!Q, both corners; cimeta_sync2_1 leakage of three whens, ss | -1.7% to +0.6% | The earlier hold of 1.5 ns had not settled. Held 10 ns, the earlier code gave the operating points' figures to five decimals for all sixteen states of the synchroniser at ss, and 5.73346 nW for the flop's state. |
 | cimeta_dff_1 low pulse width of CLK at ss and 0.25 ns | 337.5 to 350.6 ps | The deadline of a low pulse is now timed from its trailing edge's real crossing. With the earlier deadline the same runs store a 1 in 330.0 ps, and the larger of the two stored values stays 337.5 ps. |
 
+### Pulse shape against the settled-start tables
+
+`python -m cimeta.compare` of the Liberty committed before the pulse described above against `python -m cimeta.characterize.run` with it, on 2026-12-21 (8 workers, 2009 s of ngspice), leaves every value unchanged but these, each past its bound of 4 ps. The earlier pulse, below half its ramp, rose for its width to width / R of the swing and stayed there, so it never crossed 50% and each of these bisections ended just above R / 2 or stopped short of the limit between R / 2 and R.
+
+| cell and pulse | tt 0.25 ns | tt 1 ns | ss 0.25 ns | ss 1 ns |
+|---|---|---|---|---|
+| cimeta_latch_1, GATE high | 241.8 to 128.8 ps | 860.9 to 131.2 ps | 281.0 to 227.6 ps | 976.3 to 404.3 ps |
+| cimeta_dff_1, CLK high | 255.3 to 155.9 ps | 892.0 to 186.1 ps | 298.1 to 260.6 ps | 1005.2 to 469.6 ps |
+| cimeta_dff_1, CLK low | 296.5 to 265.9 ps | 960.6 to 529.5 ps | 350.6 to 342.0 ps | 931.3 to 589.7 ps |
+| cimeta_sync2_1, CLK high | 256.9 to 159.4 ps | 887.7 to 191.1 ps | 298.5 to 260.6 ps | 1011.0 to 474.0 ps |
+| cimeta_sync2_1, CLK low | 297.3 to 266.6 ps | 961.3 to 531.8 ps | 350.9 to 342.3 ps | 940.6 to 593.0 ps |
+
+Every pulse bracket must now close to 4 ps at every transition, because a pulse width grows far less than its ramp, and a pulse off the first point takes nine trials. The Verilog model did not change.
+
 ### Verilog
 
 The model follows the kit's form for a latch: a sequential UDP with a notifier input, `buf` from the stored value to Q, and a specify block with `(D => Q)`, `(posedge GATE => (Q +: D))`, `$setuphold(negedge GATE, posedge D, ...)` and `negedge D` with delayed copies of GATE and D, and `$width(posedge GATE, ...)`. The UDP is written from the latch group, with a row for every edge of every input over every level of 0, 1 and x of the others and of the stored value that settles the next value. Its timing checks are the constraint entries nearest to 0.06 ns on both pins. Icarus Verilog 13 runs no timing checks and makes the delayed copies plain copies, so in iverilog a setup violation leaves the value that the order of the edges gives, not x.
@@ -192,9 +206,9 @@ On the extracted netlist at tt, interpolated to 0.05 ns input transition and 5 f
 | CLK to Q fall | 252.7 | 302.4 | 207.2 |
 | setup, D rise / fall | 43.9 / 125.9 | 54.4 / 111.6 | 76.9 / 113.1 |
 | hold, D rise / fall | -25.1 / -28.5 | -31.7 / -54.5 | 8.9 / -66.2 |
-| min pulse width, CLK high / low | 116.5 / 226.1 | 222.9 / 259.3 | 145.6 / 145.6 |
+| min pulse width, CLK high / low | 100.1 / 221.0 | 222.9 / 259.3 | 145.6 / 145.6 |
 
-D is 1.893 fF and CLK 1.925 fF, and the mean of the eight leakage states is 0.938 nW.
+D is 1.893 fF and CLK 1.925 fF, and the mean of the eight leakage states is 0.938 nW. Our pulse widths are interpolated linearly between the 0.01 and 0.25 ns points of the Liberty committed with the repair of the pulse shape.
 
 At ss the flop's hold of D rising lay about 100 ps above its warm-started guess at CLK and D 0.25 ns, and nine trials left a 12 ps bracket, wider than the 8.3 ps allowed there. A hold that must store the new value therefore takes 11 trials off the table's first row and column.
 

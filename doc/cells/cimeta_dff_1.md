@@ -36,9 +36,9 @@ Figures at 50 ps input transition and 5 fF, interpolated from each library's own
 
 | cell | area (um2) | CLK to Q rise / fall (ps) | setup D rise / fall (ps) | hold D rise / fall (ps) | CLK high / low pulse (ps) |
 |---|---|---|---|---|---|
-| cimeta_dff_1, tt | 25.57 | 288.9 / 252.7 | 43.9 / 125.9 | -25.1 / -28.5 | 116.5 / 226.1 |
-| cimeta_dff_1, ss | 25.57 | 439.0 / 391.2 | 77.5 / 183.9 | -41.4 / -29.5 | 170.3 / 322.9 |
+| cimeta_dff_1, tt | 25.57 | 288.9 / 252.7 | 43.9 / 125.9 | -25.1 / -28.5 | 100.1 / 221.0 |
+| cimeta_dff_1, ss | 25.57 | 439.0 / 391.2 | 77.5 / 183.9 | -41.4 / -29.5 | 164.3 / 323.7 |
 | sky130_fd_sc_hd__dfxtp_1, tt | 20.02 | 316.2 / 302.4 | 54.4 / 111.6 | -31.7 / -54.5 | 222.9 / 259.3 |
 | sky130_fd_sc_hs__dfxtp_1, tt | 27.17 | 191.7 / 207.2 | 76.9 / 113.1 | 8.9 / -66.2 | 145.6 / 145.6 |
 
-The flop meets the area of the hs flop and misses its CLK to Q by 97 ps rising and 46 ps falling. The clock reaches Q through two clock inverters, the slave gate, the slave loop's two inverters and the output inverter, all of the smallest size. These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 and the kit's by a scratch script that is not committed. The settled-start characterisation moved our tables within the bounds and for the reasons given in `doc/characterization.md`, and these figures were not read again. The hs flop's Liberty gives its pulse widths as single figures (min_pulse_width_high and _low) for every transition.
+The flop meets the area of the hs flop and misses its CLK to Q by 97 ps rising and 46 ps falling. The clock reaches Q through two clock inverters, the slave gate, the slave loop's two inverters and the output inverter, all of the smallest size. These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 and the kit's by a scratch script that is not committed. The settled-start characterisation moved our tables within the bounds and for the reasons given in `doc/characterization.md`, and these figures were not read again, except our pulse widths. Those were interpolated linearly on 2026-12-21 between the 0.01 and 0.25 ns points of the Liberty files committed with the repair of the pulse shape. The hs flop's Liberty gives its pulse widths as single figures (min_pulse_width_high and _low) for every transition.

@@ -29,10 +29,10 @@ Figures at 50 ps input transition and 5 fF, interpolated from our Liberty tables
 
 | cell | area (um2) | CLK to Q rise / fall (ps) | setup D rise / fall (ps) | hold D rise / fall (ps) | CLK high / low pulse (ps) |
 |---|---|---|---|---|---|
-| cimeta_sync2_1, tt | 51.15 | 290.0 / 253.8 | 42.9 / 121.6 | -25.8 / -28.5 | 117.2 / 226.2 |
-| cimeta_sync2_1, ss | 51.15 | 440.7 / 393.0 | 76.2 / 177.0 | -42.8 / -29.2 | 171.4 / 324.2 |
-| cimeta_dff_1, tt | 25.57 | 288.9 / 252.7 | 43.9 / 125.9 | -25.1 / -28.5 | 116.5 / 226.1 |
+| cimeta_sync2_1, tt | 51.15 | 290.0 / 253.8 | 42.9 / 121.6 | -25.8 / -28.5 | 100.9 / 224.4 |
+| cimeta_sync2_1, ss | 51.15 | 440.7 / 393.0 | 76.2 / 177.0 | -42.8 / -29.2 | 164.3 / 327.0 |
+| cimeta_dff_1, tt | 25.57 | 288.9 / 252.7 | 43.9 / 125.9 | -25.1 / -28.5 | 100.1 / 221.0 |
 | sky130_fd_sc_hd__dfxtp_1, tt | 20.02 | 316.2 / 302.4 | 54.4 / 111.6 | -31.7 / -54.5 | 222.9 / 259.3 |
 | sky130_fd_sc_hs__dfxtp_1, tt | 27.17 | 191.7 / 207.2 | 76.9 / 113.1 | 8.9 / -66.2 | 145.6 / 145.6 |
 
-These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 and the kit's by a scratch script that is not committed. The settled-start characterisation moved our tables within the bounds and for the reasons given in `doc/characterization.md`, and these figures were not read again. The resolution time constant of mid, which sets the synchroniser's MTBF, is not measured yet.
+These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 and the kit's by a scratch script that is not committed. The settled-start characterisation moved our tables within the bounds and for the reasons given in `doc/characterization.md`, and these figures were not read again, except our pulse widths. Those were interpolated linearly on 2026-12-21 between the 0.01 and 0.25 ns points of the Liberty files committed with the repair of the pulse shape. The resolution time constant of mid, which sets the synchroniser's MTBF, is not measured yet.
