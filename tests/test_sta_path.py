@@ -231,7 +231,8 @@ def test_sta_run_of_a_chain_in_min_analysis(tmp_path):
 
 
 # PASSED-LOAD PROCEDURE
-LINEAR = CASES / "linear.lib"   # inverter delays of 10 ps + 2 ps/fF rising and 5 ps + 1 ps/fF falling
+# inverter delays of 10 ps + 2 ps/fF rising and 5 ps + 1 ps/fF falling, S to X 50 ps + 1 ps/fF and + 0.5 ps/fF
+LINEAR = CASES / "linear.lib"
 
 
 def run_procedure(tmp_path, design, before, after=(), liberty=LIBERTY):
@@ -319,13 +320,13 @@ def arrivals(tmp_path, design, before, liberty=LINEAR):
 
 def test_select_arcs_take_the_time_that_the_data_drivers_need(tmp_path):
     # X carries 10 fF and A0 has 3 fF, so each driver delivers 13 fF more: 26 ps rising and 13 ps falling.
-    # The select inverter drives S (4 fF): 18 ps rising and 9 ps falling, and S to X is 50 ps.
+    # The select inverter drives S (4 fF) falling in 9 ps, and S to X takes 60 ps rising and 55 ps falling.
     found, selects = arrivals(tmp_path, "select", ["set_load 0.01 [get_ports x]"])
     assert selects == {"mux": pytest.approx([0.026, 0.013])}
-    assert found["max", "rise"] == pytest.approx(0.009 + 0.05 + 0.026)
-    assert found["max", "fall"] == pytest.approx(0.009 + 0.05 + 0.013)
-    assert found["min", "rise"] == pytest.approx(0.009 + 0.05)
-    assert found["min", "fall"] == pytest.approx(0.009 + 0.05)
+    assert found["max", "rise"] == pytest.approx(0.009 + 0.06 + 0.026)
+    assert found["max", "fall"] == pytest.approx(0.009 + 0.055 + 0.013)
+    assert found["min", "rise"] == pytest.approx(0.009 + 0.06)
+    assert found["min", "fall"] == pytest.approx(0.009 + 0.055)
 
 
 def test_select_increments_reach_through_a_chain(tmp_path):
@@ -333,6 +334,17 @@ def test_select_increments_reach_through_a_chain(tmp_path):
     # first: y's 14 fF and 3 fF of A0 go onto a0, 34 and 17 ps. a1 and b1 are ideal ports and add nothing.
     _, selects, _ = net_loads(tmp_path, "chain", ["set_load 0.011 [get_ports x]"], [], LINEAR)
     assert selects == {"second": pytest.approx([0.028, 0.014]), "first": pytest.approx([0.034, 0.017])}
+
+
+def test_select_arcs_take_their_delay_at_the_final_loads(tmp_path):
+    # y ends at 14 fF (second's A0 and the 11 fF passed to it), and second's probe had put 28 fF on it, so first's S
+    # to X is 64 ps rising and 57 ps falling before its increments of 34 and 17 ps.
+    result = run_procedure(tmp_path, "chain", ["set_load 0.011 [get_ports x]"], [
+        'set edge [get_timing_edges -from [get_pins first/S] -to [get_pins first/X]]',
+        'puts "arc [get_property $edge delay_max_rise] [get_property $edge delay_max_fall]"'], LINEAR)
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = next(line for line in result.stdout.splitlines() if line.startswith("arc ")).split()
+    assert [float(word) for word in words[1:]] == pytest.approx([0.064 + 0.034, 0.057 + 0.017])
 
 
 def test_a_constant_data_input_fails(tmp_path):

@@ -106,8 +106,8 @@ library (linear) {
       timing () {
         related_pin : "S" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.05") ; }
-        cell_fall (scalar) { values ("0.05") ; }
+        cell_rise (load_only) { index_1 ("0, 0.1") ; values ("0.05, 0.15") ; }
+        cell_fall (load_only) { index_1 ("0, 0.1") ; values ("0.05, 0.1") ; }
         rise_transition (scalar) { values ("0.03") ; }
         fall_transition (scalar) { values ("0.03") ; }
       }
