@@ -290,8 +290,8 @@ def test_procedure_keeps_an_earlier_load_on_the_driving_net(tmp_path):
 
 
 def test_procedure_keeps_a_parasitic_network_capacitance_in_min_analysis(tmp_path):
-    # chain.spef puts 10 fF of wire on a0
-    _, _, loads = net_loads(tmp_path, "chain", [f"read_spef {CASES / 'chain.spef'}", "set_load 0.011 [get_ports x]"], ["a0"])
+    # chain.spef.txt, a SPEF file, puts 10 fF of wire on a0
+    _, _, loads = net_loads(tmp_path, "chain", [f"read_spef {CASES / 'chain.spef.txt'}", "set_load 0.011 [get_ports x]"], ["a0"])
     assert loads["a0"][:2] == pytest.approx([0.024, 0.010])
 
 
