@@ -109,9 +109,15 @@ def test_data_transitions_invert_once_and_hold_every_net_low():
 
 
 def test_expected_loads_pass_through_a_chain():
-    assert path.expected_loads(path.data_circuit(), 0.02, 0.004) == {"a0": 0.02, "a1": 0.02}
-    loads = path.expected_loads(path.min_chain_circuit(), 0.02, 0.004)
+    pins = {"A0": 0.004, "A1": 0.005}
+    assert path.expected_loads(path.data_circuit(), 0.02, pins) == {"a0": 0.02, "a1": 0.02}
+    loads = path.expected_loads(path.min_chain_circuit(), 0.02, pins)
     assert loads == {"y": 0.02, "b1": 0.02, "a0": pytest.approx(0.024), "a1": pytest.approx(0.024)}
+    # the same chain with y on the second mux's A1 carries A1's capacitance back
+    swapped = dataclasses.replace(path.min_chain_circuit(), instances=tuple(
+        (label, cell, {**nets, "A0": "b1", "A1": "y"} if label == "second" else nets)
+        for label, cell, nets in path.min_chain_circuit().instances))
+    assert path.expected_loads(swapped, 0.02, pins)["a0"] == pytest.approx(0.025)
 
 
 def test_circuit_verilog_names_ports_and_instances():
@@ -124,7 +130,7 @@ def test_circuit_verilog_names_ports_and_instances():
 # LIBERTY
 
 def test_library_facts():
-    assert path.library_facts(LIBERTY) == (0.02, 0.003, 1.8, THRESHOLDS)
+    assert path.library_facts(LIBERTY) == (0.02, {"A0": 0.003, "A1": 0.003}, 1.8, THRESHOLDS)
 
 
 def test_liberty_without_max_capacitance_or_thresholds_fails(tmp_path):
@@ -135,6 +141,9 @@ def test_liberty_without_max_capacitance_or_thresholds_fails(tmp_path):
         path.library_facts(broken)
     broken.write_text(text.replace("slew_upper_threshold_pct_fall : 80 ;", "slew_upper_threshold_pct_fall : 90 ;"))
     with pytest.raises(ValueError, match="slew_upper_threshold_pct_rise and slew_upper_threshold_pct_fall differ"):
+        path.library_facts(broken)
+    broken.write_text(text.replace("pin (A1) {\n      direction : input ;\n      capacitance : 0.003 ;", "pin (A1) {\n      direction : input ;"))
+    with pytest.raises(path.PathError, match="pin A1 has no capacitance"):
         path.library_facts(broken)
     broken.write_text(text.replace("cell (cimeta_inv_2)", "cell (cimeta_inv_8)"))
     with pytest.raises(path.PathError, match="no cell cimeta_inv_2"):
@@ -225,7 +234,7 @@ def test_sta_run_on_scalar_cells(tmp_path):
 def test_sta_run_of_a_chain_in_min_analysis(tmp_path):
     # Rising input: inverter cell_fall 23 ps and two mux cell_fall 41 ps. Falling: 11 ps and two 37 ps.
     circuit = path.min_chain_circuit()
-    delays = path.run_sta(tmp_path, LIBERTY, circuit, 0.02, path.expected_loads(circuit, 0.02, 0.003))
+    delays = path.run_sta(tmp_path, LIBERTY, circuit, 0.02, path.expected_loads(circuit, 0.02, {"A0": 0.003, "A1": 0.003}))
     assert delays[0.05, "rise", "fall"] == pytest.approx(0.105)
     assert delays[0.5, "fall", "rise"] == pytest.approx(0.085)
 

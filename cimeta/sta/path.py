@@ -208,8 +208,8 @@ def figures(points):
 
 def holds(point, limits):
     """Whether a point meets every bound whose figure covers it."""
-    for figure, (key, _, take) in FIGURES.items():
-        if point.group != FIGURES[figure][1]:
+    for figure, (key, group, take) in FIGURES.items():
+        if point.group != group:
             continue
         value = point.margin if take == "least margin" else point.excess
         if (key == "min" and value < limits[figure]) or (key == "max" and value > limits[figure]):
@@ -220,7 +220,8 @@ def holds(point, limits):
 # LIBERTY
 
 def library_facts(path):
-    """(max_capacitance of the mux's X in pF, A0's capacitance in pF, VDD, thresholds in percent) from one Liberty file."""
+    """(max_capacitance of the mux's X in pF, {data pin: capacitance in pF}, VDD, thresholds in percent) from one
+    Liberty file."""
     path = Path(path)
     library = liberty.read(path)
     cells = {cell.name: cell for cell in library.cells}
@@ -233,8 +234,9 @@ def library_facts(path):
     pins = {pin.name: pin for pin in cells[MUX].pins}
     if pins["X"].max_capacitance is None or not pins["X"].max_capacitance > 0:
         raise PathError(f"{path}: {MUX} pin X has no max_capacitance")
-    if pins["A0"].capacitance is None or not pins["A0"].capacitance > 0:
-        raise PathError(f"{path}: {MUX} pin A0 has no capacitance")
+    for name in ("A0", "A1"):
+        if pins[name].capacitance is None or not pins[name].capacitance > 0:
+            raise PathError(f"{path}: {MUX} pin {name} has no capacitance")
 
     node = liberty.Node(parse_liberty(path.read_text()), path)
     thresholds = {}
@@ -247,11 +249,12 @@ def library_facts(path):
         thresholds[key] = values["rise"]
     if not thresholds["slew_lower_threshold_pct"] < thresholds["slew_upper_threshold_pct"]:
         node.fail("the slew thresholds are not in order")
-    return pins["X"].max_capacitance, pins["A0"].capacitance, library.voltage, thresholds
+    return pins["X"].max_capacitance, {name: pins[name].capacitance for name in ("A0", "A1")}, library.voltage, thresholds
 
 
-def expected_loads(circuit, load, input_capacitance):
-    """{net: pF} that the procedure must add to each net on a data input, with load on x."""
+def expected_loads(circuit, load, data_capacitance):
+    """{net: pF} that the procedure must add to each net on a data input, with load on x; data_capacitance gives
+    the mux's A0 and A1 in pF."""
     muxes = dict((label, nets) for label, nets in circuit.muxes())
     found = {}
 
@@ -261,8 +264,9 @@ def expected_loads(circuit, load, input_capacitance):
             return load
         total = 0.0
         for label, nets in muxes.items():
-            if net in (nets["A0"], nets["A1"]):
-                total += input_capacitance * [nets["A0"], nets["A1"]].count(net) + carried(nets["X"])
+            on = [pin for pin in ("A0", "A1") if nets[pin] == net]
+            if on:
+                total += sum(data_capacitance[pin] for pin in on) + carried(nets["X"])
         return total
 
     for label, nets in muxes.items():
@@ -583,14 +587,14 @@ def compare(corner, build, folder, mux_netlist=None):
     for netlist in netlists.values():
         if not netlist.is_file():
             raise PathError(f"{netlist}: no extracted netlist")
-    max_capacitance, input_capacitance, voltage, thresholds = library_facts(lib)
+    max_capacitance, data_capacitance, voltage, thresholds = library_facts(lib)
     if abs(voltage - corner.vdd) > 1e-6:
         raise PathError(f"{lib}: voltage {voltage:g} V, where corner {corner.name} has {corner.vdd:g} V")
 
     folder.mkdir(parents=True, exist_ok=True)
     points = []
     for circuit, loads in plan(max_capacitance):
-        sta = {load: run_sta(folder, lib, circuit, load, expected_loads(circuit, load, input_capacitance)) for load in loads}
+        sta = {load: run_sta(folder, lib, circuit, load, expected_loads(circuit, load, data_capacitance)) for load in loads}
         spice = run_spice(folder, header_lines(corner), {cell: netlists[cell] for cell in circuit.cells}, circuit,
                           corner.name, corner.vdd, loads, thresholds)
         for load in loads:
