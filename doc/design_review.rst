@@ -71,7 +71,7 @@ Rows R1 to R10 come from the review of the plan before design work, by reviewers
 Review of the mux
 -----------------
 
-Rows R11 to R13 come from the review of the plan's changes after the inverters, and were taken into the mux. Row C16 comes from timing paths through the mux with cells on all its inputs.
+Rows R11 to R13 come from the review of the plan's changes after the inverters, and were taken into the mux. Rows C16 and C18 come from timing paths through the mux with cells on all its inputs.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ Rows R11 to R13 come from the review of the plan's changes after the inverters, 
      - high
      - S to X arcs take the data drivers' time, and min analysis keeps Liberty's delays.
      - Rows ``passed_load_select_margin`` and ``passed_load_min_margin``.
+   * - C18
+     - The procedure's texts called paths through S faster than silicon in min analysis; each S to X entry holds the slower data state.
+     - medium
+     - Statement narrowed; select paths in min analysis stay unbounded.
+     - No bench times them.
 
 Repairs after the first cells
 -----------------------------

@@ -13,8 +13,9 @@ namespace eval cimeta {
 #   inputs need to deliver the charge of X. That time is the rise in the arrival at the data input when
 #   the load on X and the data input's own capacitance, which holds X's diffusion while the gate conducts,
 #   are added to its net and to the nets in front of any mux that drives it, the largest over the scenes.
-# Min analysis keeps Liberty's figures and each net's own wire capacitance, which are faster than silicon
-# on both kinds of path.
+# Min analysis keeps Liberty's figures and each net's own wire capacitance: a data path then comes out
+# faster than silicon, but a path through S can come out slower, because each S to X entry holds the
+# slower of the two data states for its edge of X.
 #
 # Run it once, after the last change to the netlist, its loads, input transitions and parasitics, and
 # before any timing report, because the S to X delays are fixed values from that moment. set_load on a

@@ -11,7 +11,7 @@ Liberty cannot carry either effect. A0 and A1 have their own capacitance only (4
 - The total capacitance of the net on X (pin capacitance of its loads, its wire capacitance and any `set_load` on it or on an output port) is added to the wire capacitance of each net on A0 and A1 with `set_load -max`. A mux that drives a data input of another mux is handled after that mux, so the load passed back to its X net is passed on again. A net on both A0 and A1 of one mux takes the load once, since only one gate conducts.
 - Each S to X arc gets a fixed max delay (`set_assigned_delay`), the larger of OpenSTA's own delays for that X edge at each scene plus a select increment. The increment is the rise in the max arrival at the data input when the load on X and the data input's own capacitance are added to its net, and to the nets on the data inputs of any mux that drives it. The data input's capacitance stands for X's diffusion, which the driver also charges. A rising X takes the increment of a rising data input, and a falling X that of a falling one. The largest increment over the data inputs and over the scenes is used.
 
-Min analysis keeps Liberty's delays. Both kinds of path then come out faster than silicon there, because the driver charges only its own net and the S to X arc sees ideal data sources. `set_load -max` also drops an annotated parasitic network for min analysis, so the procedure gives each driving net its own wire capacitance back with `set_load -min`, without the wire's resistance.
+Min analysis keeps Liberty's delays. A data path then comes out faster than silicon, because the driver charges only its own net. A path through S can come out slower than silicon in min analysis, because each S to X entry holds the slower of the two data states for its edge of X. `set_load -max` also drops an annotated parasitic network for min analysis, so the procedure gives each driving net its own wire capacitance back with `set_load -min`, without the wire's resistance.
 
 A block flow sources the file and calls the procedure once, after the last change to the netlist, its loads, input transitions and parasitics, and before any timing report. Notes:
 
@@ -53,7 +53,7 @@ Each point's excess is 100 (OpenSTA - ngspice) / ngspice, and its margin is the 
 | passed_load_select_margin | select_margin_min_pct, least margin | select_inv_2, select_inv_4 | at least 0% |
 | passed_load_min_margin | min_margin_min_pct, least margin | min_single, min_chain | at least 0% |
 
-OpenSTA must never be faster than ngspice in max analysis, nor slower in min analysis. The upper bound of 50% on the data circuit lies just above the pessimism that an earlier reading of the plan found on that path with X's load given to the driving net, 10% to 46% over X loads of 0 to 20 fF, both input speeds and both corners. The select circuits have no upper bound.
+OpenSTA must never be faster than ngspice in max analysis, nor slower in min analysis. The upper bound of 50% on the data circuit lies just above the pessimism that an earlier reading of the plan found on that path with X's load given to the driving net, 10% to 46% over X loads of 0 to 20 fF, both input speeds and both corners. The select circuits have no upper bound and are not timed in min analysis.
 
 ## Results
 
