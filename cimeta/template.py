@@ -50,8 +50,8 @@ PSDM_Y = (NWELL_Y, HEIGHT + TAP_EDGE_STRIP)
 # rows never meet a tap's gap at a corner (lvtn.1a, lvtn.2).
 LVTN_Y = (TAP_EDGE_STRIP, NWELL_Y)
 
-# DEVICE AREA, from the rules that the wells set
-NDIFF_BOTTOM = 290
+# DEVICE AREA, from the rules that the wells and lvtn set
+NDIFF_BOTTOM = LVTN_Y[0] + 180    # lvtn.4b, lvtn enclosure of an NMOS gate
 NDIFF_TOP_MAX = NWELL_Y - 340     # difftap.9, n+ diff to N-well
 PDIFF_BOTTOM_MIN = NWELL_Y + 180  # difftap.8, N-well enclosure of p+ diff
 PDIFF_TOP = HEIGHT - 290

@@ -111,7 +111,7 @@ Rows R11 to R13 come from the review of the plan's changes after the inverters, 
 Repairs after the first cells
 -----------------------------
 
-These rows come from reading the landed code of the inverters, tap and fill cells and running small cases against it. Row R14 is the review's case of the energy window.
+These rows come from reading the landed code of the inverters, tap and fill cells and running small cases against it. Row R14 is the review's case of the energy window. Row C19 comes from a report on commit 4a3af7d from a check of lvtn.4b, which signoff does not make.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ These rows come from reading the landed code of the inverters, tap and fill cell
      - medium
      - The finishing step refuses diffusion outside the template's device area, and the technology file takes the PMOS top from the template.
      - ``tests/test_finish.py`` (a case just inside and just past each of the four limits), ``tests/test_lcl.py``.
+   * - C19
+     - The NMOS gates of both inverters started at 0.29 um, 0.10 um above the lvtn band's lower edge, where lvtn.4b asks 0.18 um: 2 faults in cimeta_inv_2, 4 in cimeta_inv_4. The kit's KLayout deck has no lvtn.4b rule, and Magic's rules hold no lvtn enclosure, because Magic reads lvtn only as the kind of device under it, so signoff's drc and abutment checks passed them.
+     - high
+     - The NMOS device area starts at 0.37 um, the band's edge plus 0.18 um. lclayout's one transistor offset is the larger of the two rows', so the inverters' PMOS end at 2.96 um.
+     - ``tests/test_template.py`` (every logic cell's NMOS gates 0.18 um inside lvtn; gates at 0.18 um and 0.175 um), ``tests/test_finish.py`` (diffusion 5 nm under 0.37 um), ``tests/test_lcl.py``.
 
 Characterisation within its share
 ---------------------------------

@@ -23,10 +23,11 @@ PROBES = {
     "dn": ("N0", "P0", "N3", "P3"),
     "master_k": ("x1_N2", "x1_P2", "N4", "P4", "x1_N1", "x1_P1"),
 }
-# Finished layouts of the other cells, built at the commit before the flop: sha256 of every shape.
+# Finished layouts of the other cells, built at the commit before the flop, and the inverters as they were
+# redrawn later with their NMOS 0.37 um up (lvtn.4b): sha256 of every shape.
 OTHER_CELLS = {
-    "cimeta_inv_2": "8d382611b216ae9fddb283312ac34fb680932ae079bbe4e6f90bf07a16b0e393",
-    "cimeta_inv_4": "8a9aa8fe19d04951bb372ac5c1a537a23becb206cb8da18b467486400199a565",
+    "cimeta_inv_2": "aec887d26eadda3fa05daa96fee79e368f6489d4ec4278e43a049f98d5ab69b8",
+    "cimeta_inv_4": "8776d7e680d5d7a88640a9c0c0b47652a2834bed23c5ec123794f94234d2597e",
     "cimeta_mux2_1": "a3a2be0d8a7a2ff1f4e49aed5aed6fdc9a52b443a1e8752c4b3340c8183d8688",
     "cimeta_latch_1": "671bb9ae2f3ecf21aedd2dd76d1d8f42cbc8e46d4dae7a156687b6e111688921",
     "cimeta_tap_1": "45e26bda1c5226bdf6fdadfb83c1ca3d129cdcb58496d8076fabbc0ed58b3544",

@@ -170,11 +170,20 @@ def test_netlist_for_lclayout_refuses_a_multiplier(tmp_path):
         lcl.write_lcl_netlist("t_nested", CASES / "schematic" / "t_nested.cdl", tmp_path / "t_nested.sp")
 
 
-@pytest.mark.parametrize("pdiff_top, passes", [(template.HEIGHT - 290, True), (template.HEIGHT + 290, False)])
-def test_technology_takes_the_pmos_top_from_the_template(monkeypatch, pdiff_top, passes):
+# lclayout's one transistor offset is the larger of the NMOS bottom and the PMOS top's distance below the row top.
+@pytest.mark.parametrize("ndiff_bottom, pdiff_top, offset", [
+    (370, template.HEIGHT - 290, 370),
+    (290, template.HEIGHT - 370, 370),
+    (370, template.HEIGHT - 370, 370),
+])
+def test_technology_takes_the_larger_transistor_offset_from_the_template(monkeypatch, ndiff_bottom, pdiff_top, offset):
+    monkeypatch.setattr(template, "NDIFF_BOTTOM", ndiff_bottom)
     monkeypatch.setattr(template, "PDIFF_TOP", pdiff_top)
-    if passes:
-        assert runpy.run_path(str(lcl.TECH_FILE))["transistor_offset_y"] == template.NDIFF_BOTTOM
-    else:
-        with pytest.raises(ValueError, match="PDIFF_TOP"):
-            runpy.run_path(str(lcl.TECH_FILE))
+    assert runpy.run_path(str(lcl.TECH_FILE))["transistor_offset_y"] == offset
+
+
+@pytest.mark.parametrize("pdiff_top", [template.HEIGHT, template.HEIGHT + 290, 0])
+def test_technology_refuses_a_pmos_top_outside_the_row(monkeypatch, pdiff_top):
+    monkeypatch.setattr(template, "PDIFF_TOP", pdiff_top)
+    with pytest.raises(ValueError, match="PDIFF_TOP"):
+        runpy.run_path(str(lcl.TECH_FILE))

@@ -17,10 +17,11 @@ FLOP = "cimeta_dff_1"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 FLOP_CDL = ROOT / "cells" / FLOP / f"{FLOP}.cdl"
 PINS = ["CLK", "D", "Q"]
-# Finished layouts of the flop and the other cells, built at the commit before the synchroniser: sha256 of every shape.
+# Finished layouts of the flop and the other cells, built at the commit before the synchroniser, and the inverters
+# as they were redrawn later with their NMOS 0.37 um up (lvtn.4b): sha256 of every shape.
 OTHER_CELLS = {
-    "cimeta_inv_2": "8d382611b216ae9fddb283312ac34fb680932ae079bbe4e6f90bf07a16b0e393",
-    "cimeta_inv_4": "8a9aa8fe19d04951bb372ac5c1a537a23becb206cb8da18b467486400199a565",
+    "cimeta_inv_2": "aec887d26eadda3fa05daa96fee79e368f6489d4ec4278e43a049f98d5ab69b8",
+    "cimeta_inv_4": "8776d7e680d5d7a88640a9c0c0b47652a2834bed23c5ec123794f94234d2597e",
     "cimeta_mux2_1": "a3a2be0d8a7a2ff1f4e49aed5aed6fdc9a52b443a1e8752c4b3340c8183d8688",
     "cimeta_latch_1": "671bb9ae2f3ecf21aedd2dd76d1d8f42cbc8e46d4dae7a156687b6e111688921",
     "cimeta_dff_1": "5c7dca4838d34dc859dcaf25963fe0d62c687a30544598812e1d4328caf42b3a",

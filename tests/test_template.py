@@ -77,6 +77,40 @@ def test_logic_cells_hold_no_tap(fresh_build, name):
     assert region(fresh_build, name, template.TAP).is_empty()
 
 
+LVTN_GATE_ENCLOSURE = 180     # lvtn.4b
+
+
+def lvtn_shortfalls(lvtn, gates):
+    """NMOS gates that lvtn does not hold, or holds by less than lvtn.4b: a region of gates outside or
+    across its edge, and the edge pairs of those inside it by less than 0.18 um."""
+    return gates - gates.inside(lvtn), lvtn.enclosing_check(gates.inside(lvtn), LVTN_GATE_ENCLOSURE)
+
+
+@pytest.mark.parametrize("name", [name for name in build.CELLS if build.kind(name) == "logic"])
+def test_lvtn_holds_every_nmos_gate_by_lvtn_4b(fresh_build, name):
+    # The cell's lvtn ends at its sides, which a tap beside it meets with none, so a lone cell's
+    # margins are the least that a row gives.
+    gates = (region(fresh_build, name, template.DIFF) & region(fresh_build, name, template.POLY)
+             & db.Region(db.Box(-1000, -1000, 100000, template.NWELL_Y)))
+    outside, close = lvtn_shortfalls(region(fresh_build, name, template.LVTN), gates)
+    assert not gates.is_empty(), f"{name}: no NMOS gate found"
+    assert outside.is_empty(), f"{name}: NMOS gates not wholly in lvtn: {list(outside.each())}"
+    assert close.is_empty(), f"{name}: lvtn encloses NMOS gates by less than 0.18 um: {list(close.each())}"
+
+
+@pytest.mark.parametrize("bottom, outside, close", [(370, 0, 0), (365, 0, 1), (185, 1, 0)])
+def test_lvtn_shortfalls_just_past_lvtn_4b(bottom, outside, close):
+    lvtn = db.Region(db.Box(0, template.LVTN_Y[0], 1440, template.LVTN_Y[1]))
+    gates = db.Region(db.Box(645, bottom, 795, 1010))
+    found = lvtn_shortfalls(lvtn, gates)
+    assert (found[0].count(), found[1].count()) == (outside, close)
+
+
+def test_lvtn_check_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        region(tmp_path, "cimeta_none_1", template.LVTN)
+
+
 @pytest.mark.parametrize("name", build.CELLS)
 def test_inner_shapes_keep_off_the_sides(fresh_build, name):
     width = region(fresh_build, name, template.BOUNDARY).bbox().width()

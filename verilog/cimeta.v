@@ -25,7 +25,7 @@ module cimeta_inv_4 (A, Y);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0352, 0.0185);
+    (A => Y) = (0.0350, 0.0184);
   endspecify
 endmodule
 `endcelldefine

@@ -35,11 +35,11 @@ output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 # ROW TEMPLATE
 unit_cell_width = SITE_WIDTH            # also the gate pitch
 unit_cell_height = HEIGHT
-# lclayout keeps one offset from both rails, so the template's NMOS bottom and PMOS top must mirror
-if HEIGHT - PDIFF_TOP != NDIFF_BOTTOM:
-    raise ValueError(f"template: PDIFF_TOP {PDIFF_TOP} nm is not {NDIFF_BOTTOM} nm below the row top {HEIGHT} nm, "
-                     "as lclayout's one transistor offset needs")
-transistor_offset_y = NDIFF_BOTTOM
+# lclayout keeps one offset from both rails: the larger of the template's NMOS bottom and
+# the PMOS top's distance below the row top keeps both transistor rows inside the device area.
+if not 0 < PDIFF_TOP < HEIGHT:
+    raise ValueError(f"template: PDIFF_TOP {PDIFF_TOP} nm is not inside the row, 0 to {HEIGHT} nm")
+transistor_offset_y = max(NDIFF_BOTTOM, HEIGHT - PDIFF_TOP)
 
 # Routing grid. In x the grid holds the gate columns (480 k); the transistors add
 # the contact columns at gate +- 220 (licon.11, licon.5a), whose li1 covers the li1

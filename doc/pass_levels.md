@@ -8,7 +8,7 @@ The bench `benches/pass_levels.sp` repeats the pass-level experiment of the refe
 
 A fourth switch is the same NMOS drawn as sky130_fd_pr__nfet_01v8_lvt, the pull-down device of our cells. The input rises at 1 ns and falls at 21 ns. The lesson gives no edge time, so both edges take 100 ps. Each output is read 18 ns after each edge, at 19 ns and 39 ns. The switches have no drain or source areas, so the load is the 10 fF and the devices' own capacitance.
 
-The PMOS gates take their 0 from one cimeta_inv_2 whose input is at VDD. The lesson's transmission gate gets its second control from one inverter in the same way, and signoff runs a deck only when it holds a library cell. In a direct ngspice run of the deck at tt with v(gate_low) measured too (2026-12-20), the inverter's output moved by at most 19 mV at the edges and was within 1 uV of 0 V at 19 ns and 39 ns, so the levels read there are those of a gate tied to 0.
+The PMOS gates take their 0 from one cimeta_inv_2 whose input is at VDD. The lesson's transmission gate gets its second control from one inverter in the same way, and signoff runs a deck only when it holds a library cell. In a direct ngspice run of the deck at tt with v(gate_low) measured too (2026-12-24), the inverter's output moved by at most 19 mV at the edges and was within 1 uV of 0 V at 19 ns and 39 ns, so the levels read there are those of a gate tied to 0.
 
 ## Results
 
@@ -18,12 +18,12 @@ The PMOS gates take their 0 from one cimeta_inv_2 whose input is at VDD. The les
 | p_high_v | PMOS passing 1 | 1.8 V | 1.8 V | 1.6 V |
 | p_low_v | PMOS passing 0 | 0.636 V | 0.63998 V | 0.53767 V |
 | t_high_v | transmission gate passing 1 | 1.8 V | 1.8 V | 1.6 V |
-| t_low_v | transmission gate passing 0 | 0 V | 5.29 nV | 9.51 nV |
+| t_low_v | transmission gate passing 0 | 0 V | 5.29 nV | 16.0 nV |
 | n_high_lvt_v | lvt NMOS passing 1 | none | 1.2713 V | 1.0865 V |
 
 The reference measured 1 um devices, 10 fF and 18 ns after the edge, at the typical corner and 1.8 V. Our typical NMOS level is 1.7 mV below the reference's 1.162951 V in its Try It section, the PMOS level 4.1 mV above its 0.6358927 V, and the transmission gate passes both rails.
 
-The typical column was printed by `signoff sim signoff/cimeta.toml pass_levels --corner tt_025C_1v80` on 2026-12-20, on the extracted cimeta_inv_2. `signoff run signoff/cimeta.toml --only spec` on the same day gave the same four values for the rows. The ss column, for information, was printed by `signoff sim signoff/cimeta.toml pass_levels --corner ss_100C_1v60` on 2026-12-20.
+The typical column was printed by `signoff sim signoff/cimeta.toml pass_levels --corner tt_025C_1v80` on 2026-12-24, on the extracted cimeta_inv_2. `signoff run signoff/cimeta.toml` on the same day gave the same four values for the rows. The ss column, for information, was printed by `signoff sim signoff/cimeta.toml pass_levels --corner ss_100C_1v60` on 2026-12-24.
 
 The rows pass_nmos_high (1.105 V to 1.221 V), pass_pmos_low (0.604 V to 0.668 V), pass_tgate_high (at least 1.782 V) and pass_tgate_low (at most 0.018 V) are stretch rows at tt_025C_1v80 only, because the reference measured at the typical corner only. They gate nothing. All four are met at tt. At ss the supply is 1.6 V and the NMOS and PMOS levels fall with it, so `signoff sim` prints three of the rows as missed there (pass_nmos_high, pass_pmos_low, pass_tgate_high). `signoff run` judges the rows at tt only and does not run the bench at ss.
 

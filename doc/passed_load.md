@@ -57,31 +57,31 @@ OpenSTA must never be faster than ngspice in max analysis, nor slower in min ana
 
 ## Results
 
-These figures were made on 2026-12-21 by `python -m cimeta.sta.path --corner CORNER` on the extracted cells and the Liberty of the same build. signoff's four passed_load rows take the same bench from `signoff run`, whose own model header moves the ss figures slightly: `signoff run signoff/cimeta.toml --only spec` on the same build read 8.44, 32.19, 9.09 and 14.73 at ss, and the tt figures below.
+These figures were made on 2026-12-24 by `python -m cimeta.sta.path --corner CORNER` on the extracted cells and the Liberty of the same build. signoff's four passed_load rows take the same bench from `signoff run`, whose own model header moves the ss figures slightly: `signoff run signoff/cimeta.toml` on the same build read 8.48, 32.24, 9.13 and 14.73 at ss, and the tt figures below.
 
 | corner | circuit | X load | excess over its points |
 |---|---|---|---|
-| tt_025C_1v80 | data | 0 fF | +6.2% to +18.1% |
-| tt_025C_1v80 | data | 20 fF | +18.8% to +41.6% |
-| tt_025C_1v80 | select_inv_2 | 5 fF | +16.3% to +61.1% |
-| tt_025C_1v80 | select_inv_2 | 20 fF | +21.6% to +43.7% |
-| tt_025C_1v80 | select_inv_4 | 5 fF | +12.7% to +57.8% |
+| tt_025C_1v80 | data | 0 fF | +6.3% to +18.2% |
+| tt_025C_1v80 | data | 20 fF | +18.8% to +41.7% |
+| tt_025C_1v80 | select_inv_2 | 5 fF | +16.4% to +61.2% |
+| tt_025C_1v80 | select_inv_2 | 20 fF | +21.6% to +43.8% |
+| tt_025C_1v80 | select_inv_4 | 5 fF | +12.7% to +57.9% |
 | tt_025C_1v80 | select_inv_4 | 20 fF | +14.2% to +38.4% |
-| tt_025C_1v80 | min_single | 20 fF | -36.4% to -11.8% |
-| tt_025C_1v80 | min_chain | 20 fF | -46.8% to -30.1% |
-| ss_100C_1v60 | data | 0 fF | +8.5% to +13.3% |
-| ss_100C_1v60 | data | 20 fF | +20.9% to +32.2% |
-| ss_100C_1v60 | select_inv_2 | 5 fF | +15.5% to +59.5% |
+| tt_025C_1v80 | min_single | 20 fF | -36.5% to -11.8% |
+| tt_025C_1v80 | min_chain | 20 fF | -46.8% to -30.2% |
+| ss_100C_1v60 | data | 0 fF | +8.6% to +13.3% |
+| ss_100C_1v60 | data | 20 fF | +20.9% to +32.3% |
+| ss_100C_1v60 | select_inv_2 | 5 fF | +15.5% to +59.6% |
 | ss_100C_1v60 | select_inv_2 | 20 fF | +15.3% to +37.8% |
-| ss_100C_1v60 | select_inv_4 | 5 fF | +9.2% to +57.2% |
+| ss_100C_1v60 | select_inv_4 | 5 fF | +9.3% to +57.3% |
 | ss_100C_1v60 | select_inv_4 | 20 fF | +10.3% to +33.7% |
-| ss_100C_1v60 | min_single | 20 fF | -29.2% to -14.7% |
+| ss_100C_1v60 | min_single | 20 fF | -29.3% to -14.7% |
 | ss_100C_1v60 | min_chain | 20 fF | -49.4% to -32.7% |
 
 | corner | sta_margin_min_pct | sta_excess_max_pct | select_margin_min_pct | min_margin_min_pct |
 |---|---|---|---|---|
-| tt_025C_1v80 | 6.25 | 41.59 | 12.72 | 11.80 |
-| ss_100C_1v60 | 8.54 | 32.25 | 9.24 | 14.68 |
+| tt_025C_1v80 | 6.27 | 41.66 | 12.74 | 11.81 |
+| ss_100C_1v60 | 8.58 | 32.29 | 9.28 | 14.68 |
 
 The select increments that the procedure returned in the same runs, rise and fall:
 

@@ -44,7 +44,7 @@ Every NMOS is `sky130_fd_pr__nfet_01v8_lvt` and every PMOS `sky130_fd_pr__pfet_0
 
 | item | value | rule |
 |---|---|---|
-| NMOS diffusion | 0.29 um up to 1.36 um | difftap.9 (0.34 um to the N-well) |
+| NMOS diffusion | 0.37 um up to 1.36 um | lvtn.4b (0.18 um of lvtn below a gate, whose band starts at 0.19 um); difftap.9 (0.34 um to the N-well) |
 | PMOS diffusion | 1.88 um up to 3.04 um | difftap.8 (0.18 um N-well enclosure) |
 | diffusion and tap to a side | 0.135 um or more | difftap.3 |
 | poly to a side | 0.105 um or more | poly.2 |
@@ -59,7 +59,7 @@ No logic cell holds a tap. `cimeta_tap_1` ties the N-well to VPWR and the substr
 
 ## How each cell is drawn
 
-Every layout comes from a committed source, and `cimeta/layout/finish.py` (klayout.db) then adds the wells, implants, lvtn, npc, rails, rail labels and pin shapes from this template. It refuses a layout whose npc would come within 0.135 um of a side, so every poly licon keeps 0.235 um from the sides (npc.2 with licon.15). It also refuses diffusion (65/20) that leaves the device area: below the N-well edge it must lie from 0.29 um to 1.36 um, above it from 1.88 um to 3.04 um.
+Every layout comes from a committed source, and `cimeta/layout/finish.py` (klayout.db) then adds the wells, implants, lvtn, npc, rails, rail labels and pin shapes from this template. It refuses a layout whose npc would come within 0.135 um of a side, so every poly licon keeps 0.235 um from the sides (npc.2 with licon.15). It also refuses diffusion (65/20) that leaves the device area: below the N-well edge it must lie from 0.37 um to 1.36 um, above it from 1.88 um to 3.04 um.
 
 | cell | route | source |
 |---|---|---|
@@ -119,9 +119,9 @@ A signal pin's access point is a place on an li1 track in x and a met1 track in 
 | cell | pin | li1 (um) | access points |
 |---|---|---|---|
 | cimeta_inv_2 | A | x 1.035 to 1.205, y 1.130 to 1.460, with x to 1.285 from y 1.210 to 1.380 | 1, at (1.200, 1.295) |
-| cimeta_inv_2 | Y | x 0.615 to 0.785, y 0.620 to 2.350, with x to 0.805 from y 1.210 to 1.380 | 1, at (0.720, 1.295) |
-| cimeta_inv_4 | A | x 1.095 to 1.265, y 1.500 to 1.830, with x to 1.285 from y 1.580 to 1.750 | 1, at (1.200, 1.665) |
-| cimeta_inv_4 | Y | two columns x 0.615 to 0.785 and 1.575 to 1.745, y 0.620 to 2.350, joined from y 2.100 to 2.270, with x to 1.765 from y 1.210 to 1.380 | 1, at (1.680, 1.295) |
+| cimeta_inv_2 | Y | x 0.615 to 0.785, y 0.700 to 2.270, with x to 0.805 from y 1.210 to 1.380 | 1, at (0.720, 1.295) |
+| cimeta_inv_4 | A | x 1.095 to 1.265, y 1.130 to 1.460, with x to 1.285 from y 1.210 to 1.380 | 1, at (1.200, 1.295) |
+| cimeta_inv_4 | Y | two columns x 0.615 to 0.785 and 1.575 to 1.745, y 0.700 to 2.270, joined from y 2.020 to 2.190, with x to 1.765 from y 1.210 to 1.380 | 1, at (1.680, 1.295) |
 | cimeta_mux2_1 | A0 | x 1.165 to 1.335 from y 0.575 to 1.380, along y 1.210 to 1.380 to x 2.025 to 2.245, which runs up to y 2.945 | 6, at (1.680, 1.295) under X's met1 and at x 2.160 on y 1.295, 1.665, 2.035, 2.405 and 2.775 |
 | cimeta_mux2_1 | A1 | x 2.025 to 2.245, y 0.410 to 1.010, and x 1.115 to 1.335, y 1.935 to 2.945, joined in met1 | 5, at (2.160, 0.555), (2.160, 0.925) and at x 1.200 on y 2.035, 2.405 and 2.775 |
 | cimeta_mux2_1 | S | x 0.155 to 0.405, y 1.130 to 2.125 | 3, at x 0.240 on y 1.295, 1.665 and 2.035 |
@@ -195,7 +195,7 @@ signoff's pex check gives the synchroniser 28.24 fF of wiring capacitance, again
 
 ## lclayout
 
-LibreCell's lclayout 0.0.18 places and routes the inverters with our technology file `cimeta/tech/sky130.py`, whose first routing layer is li1 (contacts licon) and second met1 (via mcon). The technology file takes the transistor offset from the template and stops when PDIFF_TOP is not as far below the row top as NDIFF_BOTTOM is above the bottom, because lclayout keeps one offset from both rails. A build never places a netlist afresh. It loads the committed `placement.json` and stops with an error naming the placement and the schematic when they do not fit. The placement names a device by its element name without the leading letter, after the instance prefixes (N0, x1_N0). `cimeta/layout/lcl.py` runs lclayout through its own classes with these changes:
+LibreCell's lclayout 0.0.18 places and routes the inverters with our technology file `cimeta/tech/sky130.py`, whose first routing layer is li1 (contacts licon) and second met1 (via mcon). Because lclayout keeps one transistor offset from both rails, the technology file takes the larger of NDIFF_BOTTOM (0.37 um) and the distance of PDIFF_TOP below the row top (0.29 um), so the inverters' PMOS end at 2.96 um, and it stops when PDIFF_TOP is not inside the row. A build never places a netlist afresh. It loads the committed `placement.json` and stops with an error naming the placement and the schematic when they do not fit. The placement names a device by its element name without the leading letter, after the instance prefixes (N0, x1_N0). `cimeta/layout/lcl.py` runs lclayout through its own classes with these changes:
 
 - The well-tap steps are skipped, because the template keeps taps in `cimeta_tap_1`.
 - The channel type is taken from the model name. lclayout takes every model whose name does not start with "n" for a PMOS.

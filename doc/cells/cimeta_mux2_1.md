@@ -49,4 +49,4 @@ Our A0 to X and S to X figures are taken with ideal sources on A0 and A1, while 
 | sky130_fd_sc_hd__inv_2 to sky130_fd_sc_hd__mux2_1 | 159.7 | 307.6 |
 | sky130_fd_sc_hs__inv_2 to sky130_fd_sc_hs__mux2_1 | 123.1 | 167.5 |
 
-These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 by a scratch script and an OpenSTA run that are not committed. On 2026-12-21 an OpenSTA run of the passed_load bench's data circuit at 50 ps and 5 fF, also not committed, gave our row the same figures from the Liberty and the procedure of this release.
+These figures were read on 2026-12-20 from the Liberty files committed at 259cfc1 by a scratch script and an OpenSTA run that are not committed. On 2026-12-24 an OpenSTA run of the passed_load bench's data circuit at 50 ps and 5 fF, also not committed, gave our row 77.4 ps rising and 59.2 ps falling from the Liberty and the procedure of this release.
