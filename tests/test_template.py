@@ -90,16 +90,20 @@ def lvtn_shortfalls(lvtn, gates):
 def test_lvtn_holds_every_nmos_gate_by_lvtn_4b(fresh_build, name):
     # The cell's lvtn ends at its sides, which a tap beside it meets with none, so a lone cell's
     # margins are the least that a row gives.
+    # Every gate below the N-well edge, also one that strays a row height past the cell's outline.
+    width, far = region(fresh_build, name, template.BOUNDARY).bbox().width(), template.HEIGHT
     gates = (region(fresh_build, name, template.DIFF) & region(fresh_build, name, template.POLY)
-             & db.Region(db.Box(-1000, -1000, 100000, template.NWELL_Y)))
+             & db.Region(db.Box(-far, -far, width + far, template.NWELL_Y)))
     outside, close = lvtn_shortfalls(region(fresh_build, name, template.LVTN), gates)
     assert not gates.is_empty(), f"{name}: no NMOS gate found"
     assert outside.is_empty(), f"{name}: NMOS gates not wholly in lvtn: {list(outside.each())}"
     assert close.is_empty(), f"{name}: lvtn encloses NMOS gates by less than 0.18 um: {list(close.each())}"
 
 
-@pytest.mark.parametrize("bottom, outside, close", [(370, 0, 0), (365, 0, 1), (185, 1, 0)])
-def test_lvtn_shortfalls_just_past_lvtn_4b(bottom, outside, close):
+# A gate whose bottom lies the given nm above the band's lower edge: at the rule, 5 nm short, 5 nm across the edge.
+@pytest.mark.parametrize("above, outside, close", [(LVTN_GATE_ENCLOSURE, 0, 0), (LVTN_GATE_ENCLOSURE - 5, 0, 1), (-5, 1, 0)])
+def test_lvtn_shortfalls_just_past_lvtn_4b(above, outside, close):
+    bottom = template.LVTN_Y[0] + above
     lvtn = db.Region(db.Box(0, template.LVTN_Y[0], 1440, template.LVTN_Y[1]))
     gates = db.Region(db.Box(645, bottom, 795, 1010))
     found = lvtn_shortfalls(lvtn, gates)
